@@ -1,0 +1,65 @@
+# meetspec-bridgesizer: fit, size, build and sign off the output stage
+
+KIT ?= sky130
+PYTHON ?= python3
+BUILD := build/$(KIT)
+DESIGN := designs/$(KIT).toml
+STAMP := build/.installed
+
+.PHONY: all install fit size build layout views test check-fit wire-corner benchmark signoff paper clean
+
+all: build
+
+# Install the package and its Python dependencies once
+$(STAMP): pyproject.toml
+	$(PYTHON) -m pip install --quiet -e '.[test]'
+	mkdir -p $(HOME)/.xschem build
+	touch $@
+
+install: $(STAMP)
+
+# Fit device constants to the kit's models (outside CI, about 25 core-minutes at most)
+fit: $(STAMP)
+	$(PYTHON) -m bridgesizer fit $(KIT)
+
+# Size the stage from the committed fit
+size: $(STAMP)
+	$(PYTHON) -m bridgesizer size $(DESIGN) --out $(BUILD)/sizing.json
+
+# Views and layout from the committed fit
+build: size
+	$(PYTHON) -m bridgesizer build $(DESIGN) --sizing $(BUILD)/sizing.json --out build
+
+layout: size
+	$(PYTHON) -m bridgesizer build $(DESIGN) --sizing $(BUILD)/sizing.json --out build --only layout
+
+# Copy the freshly built views over the committed ones
+views: build
+	cp $(BUILD)/sizing.json data/$(KIT)/sizing.json
+	cp $(BUILD)/cells/*.spice cells/$(KIT)/
+	cp $(BUILD)/xschem/*.sch $(BUILD)/xschem/*.sym xschem/$(KIT)/
+	cp $(BUILD)/benches/*.sp benches/$(KIT)/
+
+test: $(STAMP)
+	$(PYTHON) -m pytest -q
+
+# One point per device against the committed fit, and the model hash
+check-fit: $(STAMP)
+	$(PYTHON) -m bridgesizer fit $(KIT) --check
+
+# Ron at ss_hot with each extracted resistor scaled by its layer's factor k
+wire-corner: $(STAMP)
+	$(PYTHON) -m bridgesizer.wirecorner --config signoff/hbridge_$(KIT).toml --corner ss_hot
+
+# One carrier period of the extracted legs into the filter, in core-minutes
+benchmark: $(STAMP)
+	$(PYTHON) -m bridgesizer.period --config signoff/hbridge_$(KIT).toml --corner tt
+
+signoff: build
+	signoff run signoff/hbridge_$(KIT).toml
+
+paper: $(STAMP)
+	$(PYTHON) -m bridgesizer paper
+
+clean:
+	rm -rf build

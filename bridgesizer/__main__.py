@@ -1,0 +1,3 @@
+from bridgesizer.cli import main
+
+raise SystemExit(main())

@@ -1,0 +1,89 @@
+"""Views of the stage from a committed sizing"""
+
+import json
+import shutil
+import tomllib
+from pathlib import Path
+
+from bridgesizer.errors import DesignError
+from bridgesizer.kits import get_kit
+
+VIEWS = ("schematic", "benches", "layout")
+
+
+def read_kit_name(design_path: Path) -> str:
+    try:
+        with open(design_path, "rb") as handle:
+            design = tomllib.load(handle)
+    except FileNotFoundError:
+        raise DesignError(f"design file {design_path} does not exist") from None
+    except tomllib.TOMLDecodeError as error:
+        raise DesignError(f"design file {design_path} is not valid TOML: {error}") from None
+    if "kit" not in design:
+        raise DesignError(f"design file {design_path} names no kit")
+    return get_kit(design["kit"]).name
+
+
+def read_sizing(path: Path) -> dict:
+    try:
+        sizing = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise DesignError(f"sizing {path} does not exist; run `bridgesizer size` first") from None
+    except json.JSONDecodeError as error:
+        raise DesignError(f"sizing {path} is not valid JSON: {error}") from None
+    for side in ("pfet", "nfet"):
+        entry = sizing.get("switch_leg", {}).get(side)
+        if not entry:
+            raise DesignError(f"sizing {path} has no switch_leg.{side}")
+        for key in ("model", "l_um", "finger_w_um", "nf", "instances"):
+            if key not in entry:
+                raise DesignError(f"sizing {path}: switch_leg.{side} has no {key}")
+    return sizing
+
+
+def build(design_path: Path, sizing_path: Path, out_root: Path, views=VIEWS) -> Path:
+    kit = read_kit_name(design_path)
+    sizing = read_sizing(sizing_path)
+    final = out_root / kit
+    staging = out_root / f"{kit}.staging"
+    shutil.rmtree(staging, ignore_errors=True)
+    staging.mkdir(parents=True)
+    try:
+        if "schematic" in views:
+            from bridgesizer import schematic
+
+            print(f"build: schematic and netlist of switch_leg ({kit})", flush=True)
+            schematic.write_switch_leg(sizing, staging / "xschem")
+            schematic.netlist(staging / "xschem" / "switch_leg.sch", staging / "cells")
+        if "benches" in views:
+            from bridgesizer import benches
+
+            print(f"build: benches ({kit})", flush=True)
+            benches.write_benches(sizing, staging / "benches")
+        if "layout" in views:
+            from bridgesizer.layout import switch_leg
+
+            print(f"build: layout of switch_leg ({kit})", flush=True)
+            switch_leg.build_switch_leg(sizing, staging / "gds", out_root / f"{kit}.work")
+    except BaseException:
+        shutil.rmtree(staging, ignore_errors=True)
+        raise
+
+    # Move each finished view into place only after every requested view was written
+    final.mkdir(parents=True, exist_ok=True)
+    for view in sorted(staging.iterdir()):
+        target = final / view.name
+        shutil.rmtree(target, ignore_errors=True)
+        view.rename(target)
+    staging.rmdir()
+    print(f"build: views in {final}", flush=True)
+    return final
+
+
+def main(args) -> int:
+    design_path = Path(args.design)
+    kit = read_kit_name(design_path)
+    sizing_path = Path(args.sizing) if args.sizing else Path("data") / kit / "sizing.json"
+    views = tuple(args.only) if args.only else VIEWS
+    build(design_path, sizing_path, Path(args.out), views)
+    return 0

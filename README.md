@@ -1,0 +1,38 @@
+# meetspec-bridgesizer
+
+meetspec-bridgesizer sizes, draws and characterises the output stage of a bridge-tied class-D earpiece driver: a 3.3 V H-bridge, its tapered gate drivers, a non-overlap generator and a level shifter from the logic rail. You give it the output power, the load, the carrier frequency, the rails and the corners in a design file (designs/sky130.toml). It fits device constants to ngspice sweeps of the kit's own models, sizes the stage from the equations of the hearing-aid paper, and writes the schematic, the netlist, the testbenches and the layout.
+
+The stage is built on SKY130 first. This release holds the power switches of the SKY130 bridge (the cell `switch_leg`, placed twice by the benches). The gate drive, the whole block and the SG13G2 stage follow, and signoff/pending lists every part not yet built.
+
+## Setting up a fresh machine
+
+Two commands, from the repository's root. The first builds the SKY130 stage from designs/sky130.toml (it installs the Python package, sizes the stage from the committed device fit, and writes the netlist, the schematic, the benches and the layout into build/sky130/):
+
+    make build KIT=sky130
+
+The second passes the tests:
+
+    make test
+
+Both expect the machine's EDA tools on PATH (ngspice, Magic, Netgen, KLayout, xschem) and the kit in $PDK_ROOT/sky130A. The Python package needs numpy, scipy, pandas, jinja2 and klayout, and the tests need pytest; `make install` (which both commands call) installs them with pip.
+
+## Sign-off
+
+The project needs the `signoff` command, which is installed on the machine and is not part of this repository. It judges the layout (DRC, LVS, extraction) and re-runs every row of the specification on the extracted netlist at each corner:
+
+    signoff run signoff/hbridge_sky130.toml
+
+Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, with its reason. CI runs the whole sign-off on what it has just built and prints the pending list.
+
+## Verbs
+
+| command | what it does |
+|---|---|
+| `bridgesizer fit sky130` | ngspice sweeps of the four device types at each corner and temperature, into data/sky130/device_fit.csv (outside CI) |
+| `bridgesizer fit sky130 --check` | re-simulates one point per device and checks the model hash of the committed table |
+| `bridgesizer paper` | the hearing-aid paper's worked example, ramp current, taper and filter |
+| `bridgesizer size designs/sky130.toml` | budgets, wiring factors and switch sizes, printed and written as JSON |
+| `bridgesizer build designs/sky130.toml` | schematic, netlist, benches and layout |
+| `bridgesizer compare designs/sky130.toml` | predicted against simulated figures, from the last sign-off run |
+
+The Makefile strings them together (`make fit`, `make build`, `make views`, `make wire-corner`, `make benchmark`, `make signoff`, each with KIT=sky130). `make views` copies freshly built netlists, schematics, benches and sizing over the committed ones, and the sign-off's rebuilt check holds the committed copies to the built ones.
