@@ -138,3 +138,110 @@ close.
      - RH and CH return to an ideal PVDD/2 source, with the periodic state
        computed for that load, and one duty point checked against the bridge.
      - Not built yet: the duty bench (pending row duty_error).
+
+Review of the new rules
+-----------------------
+
+A reviewer who had no part in the plan read the specification, the plan and
+the rules above, and worked each case by hand arithmetic and one ngspice run of
+a single nfet_g5v0d10v5 (W = 10 um, L = 0.5 um, tt models, Vds = 3.3 V, Vgs
+swept at -40, 27 and 125 C). Each finding changed the rules in The output stage,
+Blocks not built yet. All of them concern blocks that are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason
+     - covering test or run
+   * - V1
+     - The usual one-sided form, the OR of a gate output and its own delayed
+       copy, meets the first rule in words. With d = 4 ns and a 7 ns input
+       pulse the high side is on for 3 ns, which never reaches the delayed copy
+       (or is swallowed by a starved delay cell), so the NOR is released at once
+       and the dead time is about 0.2 ns for every width from d to 2d.
+     - high
+     - Set and reset timing element in each feedback path: strong reset at
+       turn-on, timed release from turn-off. The OR form is named as not
+       acceptable.
+     - Not built yet: the dead-bench pulse sweep must show at least 1 ns at
+       d + 0.5 ns and 2d - 0.5 ns.
+   * - V2
+     - A sweep as separate runs, 21 widths by 2 polarities by 11 corner and
+       mismatch runs, comes to 462 runs and far over the 40 core-minute budget.
+       Widths under d never turn the incoming switch on, and the rule said
+       nothing of what is printed then.
+     - medium
+     - One pulse train per run with both polarities, from the train's periodic
+       state; a dead time is printed only where both gates cross.
+     - Not built yet: the dead bench's run time recorded with its first run.
+   * - V3
+     - With an inverting timing element, the planted fault that reads the
+       element's input net would invert the feedback, so the run may fail to
+       converge instead of failing the dead-time row. Step 5 also left out the
+       combining gate's delay.
+     - low
+     - The element is non-inverting from input to output, so the fault as the
+       plan names it removes only the delay. The prediction includes the
+       combining gate.
+     - Not built yet: the delay_cell_bypassed [[fault]] must fail
+       spec:dead_time with a figure under 1 ns.
+   * - V4
+     - The window can be empty. Sized only at 1.62 V, the shifter keeps 0.84 of
+       its pull-down current at 1.52 V and -40 C, so with a 1.2x margin it stops
+       flipping near the window's upper bound. The nfet threshold moves 0.26 V
+       over temperature (0.786 V at -40 C, 0.528 V at 125 C, tt).
+     - high
+     - The shifter is sized to flip at the monitor's lowest trip point less
+       100 mV, at ss and both temperature ends, including ss at -40 C.
+     - Not built yet: a gate-drive ramp bench printing the shifter's last
+       working rail and the trip rail per corner, temperature and sample.
+   * - V5
+     - The window's upper bound moved with an unbounded ripple (the ripple row
+       has only a minimum), and it bounded the trip point but not the release.
+     - medium
+     - The bound uses the largest ripple that the jitter bench prints at
+       ss_hot, and binds both trip and release.
+     - Not built yet: a jitter run on the whole block at ss_hot showing no
+       monitor trip.
+   * - V6
+     - At the 100 mW duty, normal switching already puts 1.79 V DC across the
+       load, so a frozen latch can't be told from normal operation by the
+       sequence bench's figure. Ramps slow enough to expose a window broken by
+       50 mV cost about 81 core-minutes at three corners.
+     - medium
+     - The window is checked on the gate-drive cells alone. One whole-block
+       ramp at 50% duty, where normal switching gives 0 V across the load, runs
+       outside CI.
+     - Not built yet: the gate-drive ramp bench; the 50% whole-block ramp at
+       ss_hot, outside CI.
+   * - V7
+     - A monitor acting on the NAND and NOR directly while a high side is on
+       moves both gates together, about 3 A of shoot-through, which the
+       sequence bench's DC figure can't see.
+     - low
+     - The force enters ahead of the non-overlap generator, on the shifted
+       input.
+     - Not built yet: the sequence bench prints the trip edge's dead time and
+       the peak PVDD current.
+   * - V8
+     - With the load returned to PVDD/2, the dead time adds in full to the
+       duty error at 10% duty, and no step budgeted the drivers' rise and fall
+       asymmetry against it.
+     - medium
+     - Step 6 holds asymmetry plus the largest predicted dead time under 8 ns
+       (0.2% at 250 kHz) at every corner.
+     - Not built yet: the duty bench at 10% and 90% at ss_hot, at the
+       crossings and under mismatch.
+   * - V9
+     - The whole-bridge check had no duty point or tolerance. At 50% duty a
+       wrong return differs by only d/T.
+     - low
+     - The check runs at 10% duty, within 0.05 percentage points.
+     - Not built yet: one whole-block duty run at 10% at ss_hot.
+
+The reviewer also found that each of the three cases of the second review
+holds for the plan as it stood.

@@ -40,21 +40,44 @@ the second review of the plan (see the design review), and the case stays on
 the pending list until a bench shows it closed.
 
 Non-overlap generator
-   Each feedback delay is one-sided. When a side turns on, the other gate is
-   blocked at once, and only the release after a side turns off passes
-   through the delay cell. With symmetric delays an input pulse between one and
-   two delay-cell delays long ends while the far gate's feedback still reports
-   the old state, so both gates move together and the dead time falls to about
-   0 ns. The dead-time bench must include a sweep of the input pulse width from
-   0 to 20 ns in addition to the 50% duty run.
+   Each feedback path holds a set and reset timing element. When a side turns
+   on, the element's timing node is reset at once through a strong device, so
+   the other gate is blocked without delay. The release is a timed ramp that
+   starts when the side turns off, so it lasts at least the designed delay
+   however short the on-time was. The OR of a gate's output and its own delayed
+   copy is not acceptable, because an on-time shorter than the delay never
+   reaches the delayed copy and the dead time again falls to about 0.2 ns. The
+   element is non-inverting from input to output, so the planted fault that
+   makes the feedback read the element's input net removes the delay and keeps
+   the sense. The delay predicted in sizing step 5 includes the gate that
+   combines block and release. With symmetric delays an input pulse between one
+   and two delay-cell delays long ends while the far gate's feedback still
+   reports the old state, so both gates move together.
+
+   The dead-time bench adds one pulse train per run, with high and low pulses
+   from 0 to 20 ns in steps of 0.5 ns, started from the periodic state of the
+   train's mean duty. It prints a dead time only where both gates cross their
+   thresholds, and must show at least 1 ns at widths of d + 0.5 ns and
+   2d - 0.5 ns, where d is the designed delay.
 
 Rail monitor
-   The trip point, over corners and mismatch, must lie above the lowest logic
-   rail at which the level shifter still flips and below the lowest specified
-   logic rail less its ripple. A monitor that trips below the shifter's lowest
-   working rail lets the latches hold a leg high while the rail decays, which
-   leaves about 3.15 V across the earpiece. The sequence bench must include slow
-   ramps of the logic rail, up and down, in addition to the steps.
+   The monitor's force enters ahead of the non-overlap generator, on the
+   shifted input, so that a trip during switching still passes through the
+   interlock. Its trip and release points, over corners, both temperature ends
+   and mismatch, must lie above the lowest logic rail at which the level shifter
+   still flips and below the lowest specified logic rail less the largest ripple
+   that the jitter bench prints at ss_hot. The level shifter is therefore sized
+   in step 6 to flip at the monitor's lowest trip point less 100 mV, at ss and at
+   -40 C and 125 C, rather than only at the lowest specified rail. A monitor that
+   trips below the shifter's lowest working rail lets the latches hold a leg
+   high while the rail decays, which leaves about 3.15 V across the earpiece.
+
+   The window is checked on the gate-drive cells alone, where a slow ramp is
+   cheap. A bench ramps the logic rail up and down and prints, for each corner,
+   temperature and mismatch sample, the rail at which the shifter last follows
+   its input and the monitor's trip rail. The whole-block sequence bench keeps
+   its three cases, and one whole-block ramp at 50% duty, where normal switching
+   leaves 0 V across the load, runs at ss_hot outside CI.
 
 Half-bridge benches
    Where a one-leg row runs on the extracted ``half_bridge`` with the paper's
@@ -62,5 +85,9 @@ Half-bridge benches
    and the periodic starting state is computed for that load. With complementary
    drive the middle of the load sits at PVDD/2. Returned to ground, the leg
    sources current at every duty and never sinks it, so the dead time always
-   shortens the output pulse and the duty error reads low. One duty point is
-   checked against the whole bridge.
+   shortens the output pulse and the duty error reads low. With the correct
+   return the dead time adds in full to the duty error at 10% duty, so sizing
+   step 6 holds the drivers' rise and fall asymmetry plus the largest predicted
+   dead time under 8 ns (the 0.2% target at 250 kHz) at every corner. One
+   whole-block duty run at 10% duty at ss_hot is checked against the
+   ``half_bridge`` run, within 0.05 percentage points.
