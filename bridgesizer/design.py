@@ -1,0 +1,267 @@
+"""Design input"""
+
+import math
+import os
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from bridgesizer import equations
+from bridgesizer.errors import BridgeError, DesignError, KitError
+from bridgesizer.kits import get_kit
+
+# key: (type, check)
+SCHEMA = {
+    "kit": (str, None),
+    "limits": (str, None),
+    "output": {
+        "power_mw": (float, "positive"),
+        "load_ohm": (float, "positive"),
+        "carrier_khz": (float, "positive"),
+        "filter_fc_khz": (float, "positive"),
+        "efficiency_target_pct": (float, "percent"),
+    },
+    "rails": {
+        "pvdd_v": (float, "positive"),
+        "logic_v": (float, "positive"),
+    },
+    "temperature": {
+        "min_c": (float, None),
+        "max_c": (float, None),
+    },
+    "switch": {
+        "device_budget_ohm": (float, "positive"),
+        "wired_target_ohm": (float, "positive"),
+        "l_um": (float, "positive"),
+        "tap_distance_um": (float, "positive"),
+        "ring_clearance_um": (float, "not negative"),
+        "nf": (int, "positive"),
+        "gate_rc_fo4": (float, "positive"),
+    },
+    "taper": {
+        "cin1_ff": (float, "positive"),
+    },
+}
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    temp_c: float
+    res: str
+
+
+@dataclass(frozen=True)
+class Limits:
+    path: Path
+    path_res_max_ohm: float
+    efficiency_min_pct: float
+    corners: tuple
+
+    def corner(self, name):
+        for corner in self.corners:
+            if corner.name == name:
+                return corner
+        raise DesignError(f"{self.path}: no corner named {name}")
+
+    def corner_by_res(self, res):
+        matches = [corner for corner in self.corners if corner.res == res]
+        if len(matches) != 1:
+            raise DesignError(f"{self.path}: expected one corner with res = \"{res}\", "
+                              f"found {len(matches)}")
+        return matches[0]
+
+
+@dataclass(frozen=True)
+class Design:
+    path: Path
+    kit: object
+    limits: Limits
+    power_w: float
+    load_ohm: float
+    carrier_hz: float
+    filter_fc_hz: float
+    efficiency_target: float
+    pvdd_v: float
+    logic_v: float
+    temp_min_c: float
+    temp_max_c: float
+    device_budget_ohm: float
+    wired_target_ohm: float
+    l_um: float
+    tap_distance_um: float
+    ring_clearance_um: float
+    nf: int
+    gate_rc_fo4: float
+    cin1_f: float
+
+
+def _toml(path, what):
+    try:
+        with open(path, "rb") as handle:
+            return tomllib.load(handle)
+    except FileNotFoundError:
+        raise DesignError(f"{what} {path} does not exist") from None
+    except OSError as error:
+        raise DesignError(f"{what} {path}: {error.strerror}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise DesignError(f"{what} {path} is not valid TOML: {error}") from None
+
+
+def _check(path, table, schema, prefix=""):
+    values = {}
+    for key in table:
+        if key not in schema:
+            raise DesignError(f"{path}: unknown key {prefix}{key}")
+    for key, rule in schema.items():
+        name = prefix + key
+        if key not in table:
+            raise DesignError(f"{path}: missing key {name}")
+        value = table[key]
+        if isinstance(rule, dict):
+            if not isinstance(value, dict):
+                raise DesignError(f"{path}: {name} must be a table")
+            values.update(_check(path, value, rule, name + "."))
+            continue
+
+        kind, check = rule
+        if kind is str:
+            if not isinstance(value, str) or not value:
+                raise DesignError(f"{path}: {name} must be a non-empty string")
+        elif kind is int:
+            if isinstance(value, bool) or not isinstance(value, int):
+                raise DesignError(f"{path}: {name} must be a whole number, got {value!r}")
+        else:
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise DesignError(f"{path}: {name} must be a number, got {value!r}")
+            value = float(value)
+        if check == "positive" and not value > 0:
+            raise DesignError(f"{path}: {name} must be positive, got {value}")
+        if check == "not negative" and value < 0:
+            raise DesignError(f"{path}: {name} must not be negative, got {value}")
+        if check == "percent" and not 0 < value < 100:
+            raise DesignError(f"{path}: {name} must lie between 0 and 100, got {value}")
+        values[name] = value
+    return values
+
+
+def _spec_row(path, rows, name, bound):
+    matches = [row for row in rows if row.get("name") == name]
+    if len(matches) != 1:
+        raise DesignError(f"{path}: expected one [[spec]] row named {name}, found {len(matches)}")
+    value = matches[0].get(bound)
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise DesignError(f"{path}: [[spec]] {name} has no numeric {bound}")
+    return float(value)
+
+
+def load_limits(path):
+    path = Path(path)
+    data = _toml(path, "limits file")
+    rows = data.get("spec")
+    if not isinstance(rows, list):
+        raise DesignError(f"{path}: no [[spec]] rows")
+    corners = data.get("corner")
+    if not isinstance(corners, list) or not corners:
+        raise DesignError(f"{path}: no [[corner]] tables")
+
+    parsed = []
+    for index, corner in enumerate(corners):
+        for key in ("name", "process", "temp"):
+            if key not in corner:
+                raise DesignError(f"{path}: corner {index + 1} has no {key}")
+        temp = corner["temp"]
+        if isinstance(temp, bool) or not isinstance(temp, (int, float)):
+            raise DesignError(f"{path}: corner {corner['name']}: temp must be a number")
+        parsed.append(Corner(corner["name"], corner["process"], float(temp), corner.get("res", "typical")))
+
+    return Limits(
+        path=path,
+        path_res_max_ohm=_spec_row(path, rows, "path_resistance", "max"),
+        efficiency_min_pct=_spec_row(path, rows, "efficiency", "min"),
+        corners=tuple(parsed),
+    )
+
+
+def load_design(path):
+    """Read and check a design file; relative paths in it are taken from its own folder."""
+    path = Path(path)
+    values = _check(path, _toml(path, "design file"), SCHEMA)
+
+    try:
+        kit = get_kit(values["kit"])
+    except KitError as error:
+        raise KitError(f"{path}: kit: {error}") from None
+
+    limits_path = Path(os.path.normpath(path.parent / values["limits"]))
+    try:
+        limits = load_limits(limits_path)
+    except BridgeError as error:
+        raise DesignError(f"{path}: limits: {error}") from None
+
+    design = Design(
+        path=path,
+        kit=kit,
+        limits=limits,
+        power_w=values["output.power_mw"] * 1e-3,
+        load_ohm=values["output.load_ohm"],
+        carrier_hz=values["output.carrier_khz"] * 1e3,
+        filter_fc_hz=values["output.filter_fc_khz"] * 1e3,
+        efficiency_target=values["output.efficiency_target_pct"] / 100,
+        pvdd_v=values["rails.pvdd_v"],
+        logic_v=values["rails.logic_v"],
+        temp_min_c=values["temperature.min_c"],
+        temp_max_c=values["temperature.max_c"],
+        device_budget_ohm=values["switch.device_budget_ohm"],
+        wired_target_ohm=values["switch.wired_target_ohm"],
+        l_um=values["switch.l_um"],
+        tap_distance_um=values["switch.tap_distance_um"],
+        ring_clearance_um=values["switch.ring_clearance_um"],
+        nf=values["switch.nf"],
+        gate_rc_fo4=values["switch.gate_rc_fo4"],
+        cin1_f=values["taper.cin1_ff"] * 1e-15,
+    )
+    _consistent(design)
+    return design
+
+
+def _consistent(design):
+    path, limits = design.path, design.limits
+
+    # Output power against a full-scale sine
+    limit_w = equations.sine_power_limit(design.pvdd_v, design.load_ohm, limits.path_res_max_ohm)
+    if design.power_w > limit_w:
+        raise DesignError(
+            f"{path}: output.power_mw = {design.power_w * 1e3:g} exceeds {limit_w * 1e3:.1f} mW, "
+            f"the most a full-scale sine delivers into {design.load_ohm:g} ohm from "
+            f"{design.pvdd_v:g} V through the {limits.path_res_max_ohm:g} ohm path limit of {limits.path}")
+
+    # Budgets inside the specification
+    if design.efficiency_target * 100 < limits.efficiency_min_pct:
+        raise DesignError(f"{path}: output.efficiency_target_pct = {design.efficiency_target * 100:g} "
+                          f"is below the limit {limits.efficiency_min_pct:g} of {limits.path}")
+    if design.wired_target_ohm > limits.path_res_max_ohm:
+        raise DesignError(f"{path}: switch.wired_target_ohm = {design.wired_target_ohm:g} exceeds "
+                          f"the limit {limits.path_res_max_ohm:g} ohm of {limits.path}")
+    if design.device_budget_ohm >= design.wired_target_ohm:
+        raise DesignError(f"{path}: switch.device_budget_ohm = {design.device_budget_ohm:g} leaves "
+                          f"nothing for the wiring under switch.wired_target_ohm = "
+                          f"{design.wired_target_ohm:g}")
+
+    # Rails and fingers
+    if design.logic_v >= design.pvdd_v:
+        raise DesignError(f"{path}: rails.logic_v = {design.logic_v:g} must be below "
+                          f"rails.pvdd_v = {design.pvdd_v:g}")
+    if design.ring_clearance_um >= design.tap_distance_um:
+        raise DesignError(f"{path}: switch.ring_clearance_um = {design.ring_clearance_um:g} leaves "
+                          f"no finger inside switch.tap_distance_um = {design.tap_distance_um:g}")
+
+    # Temperature range against the corners
+    if design.temp_min_c >= design.temp_max_c:
+        raise DesignError(f"{path}: temperature.min_c = {design.temp_min_c:g} must be below "
+                          f"temperature.max_c = {design.temp_max_c:g}")
+    for corner in limits.corners:
+        if not design.temp_min_c <= corner.temp_c <= design.temp_max_c:
+            raise DesignError(f"{path}: corner {corner.name} of {limits.path} runs at {corner.temp_c:g} C, "
+                              f"outside temperature.min_c to temperature.max_c")
