@@ -53,13 +53,13 @@ def build(design_path: Path, sizing_path: Path, out_root: Path, views=VIEWS) -> 
             from bridgesizer import schematic
 
             print(f"build: schematic and netlist of switch_leg ({kit})", flush=True)
-            schematic.write_switch_leg(sizing, staging / "xschem")
+            schematic.write_switch_leg(sizing, staging / "xschem", source=str(sizing_path))
             schematic.netlist(staging / "xschem" / "switch_leg.sch", staging / "cells")
         if "benches" in views:
             from bridgesizer import benches
 
             print(f"build: benches ({kit})", flush=True)
-            benches.write_benches(sizing, staging / "benches")
+            benches.write_benches(sizing, staging / "benches", source=str(sizing_path))
         if "layout" in views:
             from bridgesizer.layout import switch_leg
 

@@ -74,6 +74,7 @@ def parser():
     verb = verbs.add_parser("compare", help="print predicted against simulated figures")
     verb.add_argument("design")
     verb.add_argument("--report", default=None, help="signoff report.json to read")
+    verb.add_argument("--sizing", default=None, help="sizing with the predictions (default data/KIT/sizing.json)")
     verb.set_defaults(run=_compare)
     return top
 

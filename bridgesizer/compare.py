@@ -1,0 +1,305 @@
+"""Predicted against simulated figures"""
+
+import csv
+import io
+import json
+import math
+import os
+import tempfile
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from bridgesizer import spice
+from bridgesizer.benches import FIGURES
+from bridgesizer.errors import BridgeError, DesignError, KitError
+from bridgesizer.kits import get_kit
+
+MISS_PCT = 20.0
+COLUMNS = ("corner", "prediction", "figure", "predicted", "simulated", "difference_pct", "limit", "margin",
+           "unit", "netlist", "mark")
+
+
+class ReportError(BridgeError):
+    """signoff's report is missing, garbled or lacks a figure."""
+
+
+# Predictions held against a figure of another name; every other prediction
+# is held against the bench figure of its own name.
+HELD_AGAINST = {"path_res_wired_ohm": "path_res_ohm"}
+
+
+@dataclass(frozen=True)
+class Row:
+    corner: str
+    prediction: str
+    figure: str
+    predicted: float
+    simulated: float
+    unit: str
+    low: float | None
+    high: float | None
+    netlist: str = ""
+
+    @property
+    def difference_pct(self):
+        return (self.predicted - self.simulated) / abs(self.simulated) * 100
+
+    @property
+    def miss(self):
+        return abs(self.difference_pct) > MISS_PCT
+
+    @property
+    def limit(self):
+        if self.low is not None and self.high is not None:
+            return f"{self.low:g} to {self.high:g}"
+        if self.high is not None:
+            return f"<= {self.high:g}"
+        if self.low is not None:
+            return f">= {self.low:g}"
+        return ""
+
+    @property
+    def margin(self):
+        margins = []
+        if self.high is not None:
+            margins.append(self.high - self.simulated)
+        if self.low is not None:
+            margins.append(self.simulated - self.low)
+        return min(margins) if margins else None
+
+
+def _toml(path, what):
+    try:
+        with open(path, "rb") as handle:
+            return tomllib.load(handle)
+    except FileNotFoundError:
+        raise DesignError(f"{what} {path} does not exist") from None
+    except tomllib.TOMLDecodeError as error:
+        raise DesignError(f"{what} {path} is not valid TOML: {error}") from None
+
+
+def read_design(path):
+    """The kit name and the limits file of a design."""
+    path = Path(path)
+    design = _toml(path, "design file")
+    for key in ("kit", "limits"):
+        if not isinstance(design.get(key), str):
+            raise DesignError(f"design file {path} names no {key}")
+    try:
+        kit = get_kit(design["kit"]).name
+    except KitError as error:
+        raise KitError(f"{path}: {error}") from None
+    return kit, Path(os.path.normpath(path.parent / design["limits"]))
+
+
+def read_limits(path):
+    """The specification's rows by figure (bench.name): row name, min, max, unit."""
+    rows = _toml(path, "limits file").get("spec")
+    if not isinstance(rows, list):
+        raise DesignError(f"limits file {path} has no [[spec]] rows")
+    limits = {}
+    for row in rows:
+        if row.get("stretch") or row.get("samples") or "figure" not in row:
+            continue
+        limits[row["figure"]] = {"row": row.get("name", row["figure"]), "min": row.get("min"),
+                                 "max": row.get("max"), "unit": row.get("unit", "")}
+    return limits
+
+
+def read_predictions(path):
+    """The sizing's predictions: figure -> corner -> value."""
+    path = Path(path)
+    try:
+        sizing = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise DesignError(f"sizing {path} does not exist; run `bridgesizer size` first") from None
+    except json.JSONDecodeError as error:
+        raise DesignError(f"sizing {path} is not valid JSON: {error}") from None
+    predicted = sizing.get("predicted") if isinstance(sizing, dict) else None
+    if not isinstance(predicted, dict) or not predicted:
+        raise DesignError(f"sizing {path} has no predicted section")
+    for figure, corners in predicted.items():
+        if not isinstance(corners, dict) or not corners:
+            raise DesignError(f"sizing {path}: predicted.{figure} holds no corners")
+        for corner, value in corners.items():
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise DesignError(f"sizing {path}: predicted.{figure}.{corner} is not a number: {value!r}")
+    return predicted
+
+
+def read_report(path):
+    """signoff's report.json, checked for its spec section."""
+    path = Path(path)
+    try:
+        report = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise ReportError(f"report {path} does not exist; run `signoff run` first") from None
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise ReportError(f"report {path} is not valid JSON: {error}") from None
+    checks = report.get("checks") if isinstance(report, dict) else None
+    spec = checks.get("spec") if isinstance(checks, dict) else None
+    if not isinstance(spec, dict) or not isinstance(spec.get("items"), list):
+        raise ReportError(f"report {path} has no spec section; run `signoff run` with the spec group")
+    return report
+
+
+def _judged(report_path, report, row, corner):
+    """The value signoff judged for a row at a corner, from spec/values.csv."""
+    for item in report["checks"]["spec"]["items"]:
+        if item.get("name") == row and item.get("status") == "error":
+            raise ReportError(f"report {report_path}: spec row {row} has no value: {item.get('text', '')}")
+    table = Path(report_path).parent / "spec" / "values.csv"
+    try:
+        lines = list(csv.DictReader(io.StringIO(table.read_text())))
+    except FileNotFoundError:
+        raise ReportError(f"report {report_path}: {table} does not exist") from None
+    for line in lines:
+        if line.get("row") == row and line.get("where") == corner:
+            try:
+                return float(line["value"]), line.get("netlist", "")
+            except (TypeError, ValueError):
+                raise ReportError(f"{table}: row {row} at {corner} is not a number: {line['value']!r}") from None
+    raise ReportError(f"{table}: no value of spec row {row} at corner {corner}")
+
+
+def worst(values, largest=True):
+    """The worst of the values a run printed under one name."""
+    values = values if isinstance(values, list) else [values]
+    return max(values) if largest else min(values)
+
+
+def simulated(report_path, bench, corner, names):
+    """Every value the bench printed at a corner, by figure name, from its run log."""
+    folder = Path(report_path).parent / "spec" / bench / corner
+    log = folder / "run.log"
+    try:
+        output = log.read_text(errors="replace")
+    except FileNotFoundError:
+        raise ReportError(f"report {report_path}: bench {bench} has no run at corner {corner} ({log})") from None
+    return spice.parse(output, expect=names, deck=folder / "run.sp", log=log)
+
+
+def compare(design_path, report_path=None, sizing_path=None):
+    """The rows of the table, corner by corner."""
+    kit, limits_path = read_design(design_path)
+    report_path = Path(report_path) if report_path else Path("build/signoff") / f"hbridge_{kit}" / "report.json"
+    sizing_path = Path(sizing_path) if sizing_path else Path("data") / kit / "sizing.json"
+    limits = read_limits(limits_path)
+    predicted = read_predictions(sizing_path)
+    report = read_report(report_path)
+
+    bench_of = {name: bench for bench, names in FIGURES.items() for name in names}
+    for name in predicted:
+        if HELD_AGAINST.get(name, name) not in bench_of:
+            raise DesignError(f"sizing {sizing_path}: no bench prints the predicted figure {name}")
+
+    corners = []
+    for values in predicted.values():
+        corners += [corner for corner in values if corner not in corners]
+
+    rows = []
+    for corner in corners:
+        printed = {}
+        found = []
+        netlist = ""
+        for prediction, values in predicted.items():
+            if corner not in values:
+                raise DesignError(f"sizing {sizing_path}: predicted.{prediction} has no corner {corner}")
+            name = HELD_AGAINST.get(prediction, prediction)
+            bench = bench_of[name]
+            if bench not in printed:
+                printed[bench] = simulated(report_path, bench, corner, FIGURES[bench])
+            limit = limits.get(f"{bench}.{name}", {})
+            largest = not (limit.get("min") is not None and limit.get("max") is None)
+            value = worst(printed[bench][name], largest)
+
+            # hold the run log to the value signoff judged
+            if limit:
+                judged, netlist = _judged(report_path, report, limit["row"], corner)
+                if not math.isclose(judged, value, rel_tol=1e-4, abs_tol=1e-9):
+                    raise ReportError(
+                        f"report {report_path}: spec row {limit['row']} at {corner} is {judged:g}, "
+                        f"but the run log's worst {bench}.{name} is {value:g}")
+            if value == 0:
+                raise ReportError(f"report {report_path}: {bench}.{name} at {corner} is zero")
+            found.append((prediction, f"{bench}.{name}", float(values[corner]), value, limit))
+
+        # name the netlist that signoff simulated at this corner
+        for prediction, figure, expected, value, limit in found:
+            rows.append(Row(corner, prediction, figure, expected, value, limit.get("unit") or _unit(figure),
+                            limit.get("min"), limit.get("max"), netlist))
+    return rows
+
+
+def _unit(name):
+    return name.rsplit("_", 1)[-1] if "_" in name else ""
+
+
+def _cells(row):
+    margin = row.margin
+    return {
+        "corner": row.corner,
+        "prediction": row.prediction,
+        "figure": row.figure,
+        "predicted": f"{row.predicted:.4g}",
+        "simulated": f"{row.simulated:.6g}",
+        "difference_pct": f"{row.difference_pct:+.1f}",
+        "limit": row.limit,
+        "margin": "" if margin is None else f"{margin:+.4g}",
+        "unit": row.unit,
+        "netlist": row.netlist,
+        "mark": "MISS" if row.miss else "",
+    }
+
+
+def format_table(rows):
+    cells = [_cells(row) for row in rows]
+    widths = {name: max([len(name)] + [len(cell[name]) for cell in cells]) for name in COLUMNS}
+    lines = ["  ".join(name.ljust(widths[name]) for name in COLUMNS).rstrip()]
+    for cell in cells:
+        lines.append("  ".join(cell[name].ljust(widths[name]) for name in COLUMNS).rstrip())
+    return "\n".join(lines)
+
+
+def _markdown(rows, command):
+    lines = [f"Made by `{command}`. A row is marked MISS where the prediction lies more than "
+             f"{MISS_PCT:g}% from the simulation.", "",
+             "| " + " | ".join(COLUMNS) + " |", "|" + "---|" * len(COLUMNS)]
+    for row in rows:
+        cell = _cells(row)
+        lines.append("| " + " | ".join(cell[name] for name in COLUMNS) + " |")
+    return "\n".join(lines) + "\n"
+
+
+def write_table(rows, out_dir, command="bridgesizer compare"):
+    """Write the table as CSV and Markdown into out_dir; returns both paths."""
+    out_dir = Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    buffer = io.StringIO()
+    writer = csv.DictWriter(buffer, fieldnames=COLUMNS, lineterminator="\n")
+    writer.writeheader()
+    for row in rows:
+        writer.writerow(_cells(row))
+    texts = {"predicted_vs_simulated.csv": buffer.getvalue(),
+             "predicted_vs_simulated.md": _markdown(rows, command)}
+    paths = []
+    for name, text in texts.items():
+        handle, temporary = tempfile.mkstemp(prefix=f".{name}.", dir=out_dir)
+        with os.fdopen(handle, "w") as out:
+            out.write(text)
+        os.replace(temporary, out_dir / name)
+        paths.append(out_dir / name)
+    return paths
+
+
+def main(args):
+    kit, _ = read_design(args.design)
+    rows = compare(args.design, args.report, getattr(args, "sizing", None))
+    print(format_table(rows))
+    misses = sum(row.miss for row in rows)
+    command = f"bridgesizer compare {args.design}" + (f" --report {args.report}" if args.report else "")
+    paths = write_table(rows, Path(getattr(args, "out", None) or "build") / kit / "compare", command)
+    print(f"compare: {len(rows)} rows, {misses} marked MISS (over {MISS_PCT:g}% from the simulation)")
+    print(f"compare: table in {paths[0]} and {paths[1]}")
+    return 0

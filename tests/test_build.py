@@ -1,0 +1,92 @@
+"""Build step: inputs and partial views"""
+
+import json
+
+import pytest
+
+from bridgesizer import build
+from bridgesizer.cli import main
+from bridgesizer.errors import DesignError, KitError
+
+SIZING = {
+    "switch_leg": {
+        side: {"model": f"sky130_fd_pr__{side}_g5v0d10v5", "l_um": 0.5, "finger_w_um": 5.0, "nf": 4, "instances": 2}
+        for side in ("pfet", "nfet")
+    }
+}
+
+
+@pytest.fixture
+def design(tmp_path):
+    path = tmp_path / "design.toml"
+    path.write_text('kit = "sky130"\n')
+    return path
+
+
+def write_sizing(tmp_path, sizing):
+    path = tmp_path / "sizing.json"
+    path.write_text(json.dumps(sizing))
+    return path
+
+
+def test_unknown_kit_is_refused(tmp_path):
+    print("build: a design naming nokit")
+    path = tmp_path / "design.toml"
+    path.write_text('kit = "nokit"\n')
+    with pytest.raises(KitError, match="nokit"):
+        build.read_kit_name(path)
+
+
+def test_missing_design_names_the_file(tmp_path):
+    with pytest.raises(DesignError, match="absent.toml"):
+        build.read_kit_name(tmp_path / "absent.toml")
+
+
+def test_garbled_design_names_the_file(tmp_path):
+    path = tmp_path / "garbled.toml"
+    path.write_text("kit = [\n")
+    with pytest.raises(DesignError, match="garbled.toml"):
+        build.read_kit_name(path)
+
+
+def test_missing_sizing_fails(tmp_path):
+    with pytest.raises(DesignError, match="does not exist"):
+        build.read_sizing(tmp_path / "sizing.json")
+
+
+def test_garbled_sizing_fails(tmp_path):
+    path = tmp_path / "sizing.json"
+    path.write_text("{not json")
+    with pytest.raises(DesignError, match="not valid JSON"):
+        build.read_sizing(path)
+
+
+def test_incomplete_sizing_names_the_key(tmp_path):
+    sizing = json.loads(json.dumps(SIZING))
+    del sizing["switch_leg"]["nfet"]["nf"]
+    with pytest.raises(DesignError, match="switch_leg.nfet has no nf"):
+        build.read_sizing(write_sizing(tmp_path, sizing))
+
+
+def test_failed_view_leaves_no_partial_views(tmp_path, design, monkeypatch):
+    print("build: a failing view leaves nothing behind")
+    from bridgesizer import benches
+
+    def broken(sizing, out_dir, source=None):
+        out_dir.mkdir(parents=True)
+        (out_dir / "ron.sp").write_text("half a deck")
+        raise DesignError("stand-in failure")
+
+    monkeypatch.setattr(benches, "write_benches", broken)
+    out = tmp_path / "out"
+    with pytest.raises(DesignError, match="stand-in failure"):
+        build.build(design, write_sizing(tmp_path, SIZING), out, views=("benches",))
+    assert not (out / "sky130").exists()
+    assert not (out / "sky130.staging").exists()
+
+
+def test_cli_reports_error_and_exit_code(tmp_path, capsys):
+    path = tmp_path / "design.toml"
+    path.write_text('kit = "nokit"\n')
+    assert main(["build", str(path)]) == 2
+    assert "nokit" in capsys.readouterr().err
