@@ -49,10 +49,12 @@ check-fit: $(STAMP)
 
 # Ron at ss_hot with each extracted resistor scaled by its layer's factor k
 wire-corner: $(STAMP)
+	signoff extract signoff/hbridge_$(KIT).toml switch_leg
 	$(PYTHON) -m bridgesizer.wirecorner --config signoff/hbridge_$(KIT).toml --corner ss_hot
 
 # One carrier period of the extracted legs into the filter, in core-minutes
 benchmark: $(STAMP)
+	signoff extract signoff/hbridge_$(KIT).toml switch_leg
 	$(PYTHON) -m bridgesizer.period --config signoff/hbridge_$(KIT).toml --corner tt
 
 signoff: build
