@@ -26,11 +26,6 @@ def _paper(args):
     return paper.main(args)
 
 
-def _simulate(args):
-    from bridgesizer import simulate
-    return simulate.main(args)
-
-
 def _compare(args):
     from bridgesizer import compare
     return compare.main(args)
@@ -64,12 +59,6 @@ def parser():
 
     verb = verbs.add_parser("paper", help="recompute the hearing-aid paper's worked example")
     verb.set_defaults(run=_paper)
-
-    verb = verbs.add_parser("simulate", help="run a bench on the schematic netlist")
-    verb.add_argument("design")
-    verb.add_argument("bench")
-    verb.add_argument("--corner", default="tt")
-    verb.set_defaults(run=_simulate)
 
     verb = verbs.add_parser("compare", help="print predicted against simulated figures")
     verb.add_argument("design")

@@ -24,9 +24,34 @@ class ReportError(BridgeError):
     """signoff's report is missing, garbled or lacks a figure."""
 
 
-# Predictions held against a figure of another name; every other prediction
-# is held against the bench figure of its own name.
-HELD_AGAINST = {"path_res_wired_ohm": "path_res_ohm"}
+# Each prediction's bench figure and the netlist it predicts. A prediction
+# not named here is held against the figure of its own name on the layout.
+HELD_AGAINST = {
+    "path_res_extracted_ohm": ("path_res_ohm", "layout"),
+    "ron_high_extracted_ohm": ("ron_high_ohm", "layout"),
+    "ron_low_extracted_ohm": ("ron_low_ohm", "layout"),
+    "path_res_ohm": ("path_res_ohm", "schematic"),
+    "ron_high_ohm": ("ron_high_ohm", "schematic"),
+    "ron_low_ohm": ("ron_low_ohm", "schematic"),
+    "path_res_wired_ohm": ("path_res_ohm", "wire corner"),
+}
+
+
+def held_against(prediction):
+    return HELD_AGAINST.get(prediction, (prediction, "layout"))
+
+
+def report_netlist(report_path):
+    """The netlist signoff simulated, as spec/values.csv names it."""
+    table = Path(report_path).parent / "spec" / "values.csv"
+    try:
+        lines = list(csv.DictReader(io.StringIO(table.read_text())))
+    except FileNotFoundError:
+        raise ReportError(f"report {report_path}: {table} does not exist") from None
+    names = {line.get("netlist") for line in lines}
+    if len(names) != 1 or not next(iter(names)):
+        raise ReportError(f"{table}: expected one netlist name, found {sorted(map(str, names))}")
+    return names.pop()
 
 
 @dataclass(frozen=True)
@@ -191,8 +216,15 @@ def compare(design_path, report_path=None, sizing_path=None):
 
     bench_of = {name: bench for bench, names in FIGURES.items() for name in names}
     for name in predicted:
-        if HELD_AGAINST.get(name, name) not in bench_of:
+        if held_against(name)[0] not in bench_of:
             raise DesignError(f"sizing {sizing_path}: no bench prints the predicted figure {name}")
+
+    # Hold only the predictions of the netlist that signoff simulated
+    netlist_name = report_netlist(report_path)
+    elsewhere = {name: held_against(name)[1] for name in predicted if held_against(name)[1] != netlist_name}
+    predicted = {name: values for name, values in predicted.items() if name not in elsewhere}
+    if not predicted:
+        raise DesignError(f"sizing {sizing_path}: no prediction is of the {netlist_name} netlist")
 
     corners = []
     for values in predicted.values():
@@ -206,7 +238,7 @@ def compare(design_path, report_path=None, sizing_path=None):
         for prediction, values in predicted.items():
             if corner not in values:
                 raise DesignError(f"sizing {sizing_path}: predicted.{prediction} has no corner {corner}")
-            name = HELD_AGAINST.get(prediction, prediction)
+            name = held_against(prediction)[0]
             bench = bench_of[name]
             if bench not in printed:
                 printed[bench] = simulated(report_path, bench, corner, FIGURES[bench])
@@ -229,7 +261,12 @@ def compare(design_path, report_path=None, sizing_path=None):
         for prediction, figure, expected, value, limit in found:
             rows.append(Row(corner, prediction, figure, expected, value, limit.get("unit") or _unit(figure),
                             limit.get("min"), limit.get("max"), netlist))
-    return rows
+
+    # Put the rows of a specified figure first, each over every corner
+    order = list(predicted)
+    rows.sort(key=lambda row: (row.low is None and row.high is None, order.index(row.prediction),
+                               corners.index(row.corner)))
+    return rows, elsewhere
 
 
 def _unit(name):
@@ -295,8 +332,10 @@ def write_table(rows, out_dir, command="bridgesizer compare"):
 
 def main(args):
     kit, _ = read_design(args.design)
-    rows = compare(args.design, args.report, getattr(args, "sizing", None))
+    rows, elsewhere = compare(args.design, args.report, getattr(args, "sizing", None))
     print(format_table(rows))
+    for name, netlist in elsewhere.items():
+        print(f"compare: {name} predicts the {netlist} netlist, which this report does not hold")
     misses = sum(row.miss for row in rows)
     command = f"bridgesizer compare {args.design}" + (f" --report {args.report}" if args.report else "")
     paths = write_table(rows, Path(getattr(args, "out", None) or "build") / kit / "compare", command)

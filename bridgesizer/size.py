@@ -205,7 +205,14 @@ def size(design, table, factors, model_limits_um):
     high = {name: rho["pfet"][name] / width["pfet"] for name in rho["pfet"]}
     low = {name: rho["nfet"][name] / width["nfet"] for name in rho["nfet"]}
     path = {name: high[name] + low[name] for name in high}
+    # The extraction uses typical sheet resistance, so the layout's share of the
+    # allowance there is the allowance over the largest metal k, split evenly.
+    metal_k = max(factors[layer].k for layer in wiring.METALS)
+    extracted = allowance / metal_k
     predicted = {
+        "path_res_extracted_ohm": _rounded({name: value + extracted for name, value in path.items()}),
+        "ron_high_extracted_ohm": _rounded({name: value + extracted / 2 for name, value in high.items()}),
+        "ron_low_extracted_ohm": _rounded({name: value + extracted / 2 for name, value in low.items()}),
         "ron_high_ohm": _rounded(high),
         "ron_low_ohm": _rounded(low),
         "path_res_ohm": _rounded(path),
@@ -250,9 +257,11 @@ def size(design, table, factors, model_limits_um):
         "predicted": predicted,
         "wiring_allowance": {
             "ohm": round(allowance, 6),
+            "extracted_ohm": round(extracted, 6),
             "basis": "path_res_wired_ohm adds switch.wired_target_ohm less switch.device_budget_ohm "
                      "at every corner, the share of the path left to the extracted wiring scaled "
-                     "by each layer's k",
+                     "by each layer's k; the *_extracted_ohm figures add that share divided by the "
+                     "largest metal k, the wiring at typical sheet resistance, half to each side",
         },
         "finger": {
             "width_um": finger_um,

@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan of the stage was read by reviewers who had no part in it, each looking
-for one kind of failure: ordinary operation, limits and mode changes, and the
-budgets. Each finding below changed the plan, and none eased a limit. The last
+The plan of the stage was read in three review passes that had no part in
+writing it, each looking for one kind of failure: ordinary operation, limits
+and mode changes, and the budgets. Each finding below changed the plan, and none eased a limit. The last
 column names the test or run that covers the finding, or says plainly that it
 is not built yet. Rows that are not built yet also stand in signoff/pending.
 
@@ -142,9 +142,9 @@ close.
 Review of the new rules
 -----------------------
 
-A reviewer who had no part in the plan read the specification, the plan and
-the rules above, and worked each case by hand arithmetic and one ngspice run of
-a single nfet_g5v0d10v5 (W = 10 um, L = 0.5 um, tt models, Vds = 3.3 V, Vgs
+A fresh review pass that saw only the specification, the plan and the rules
+above worked each case with arithmetic and one ngspice run of a single
+nfet_g5v0d10v5 (W = 10 um, L = 0.5 um, tt models, Vds = 3.3 V, Vgs
 swept at -40, 27 and 125 C). Each finding changed the rules in The output stage,
 Blocks not built yet. All of them concern blocks that are not built yet.
 
@@ -243,5 +243,5 @@ Blocks not built yet. All of them concern blocks that are not built yet.
      - The check runs at 10% duty, within 0.05 percentage points.
      - Not built yet: one whole-block duty run at 10% at ss_hot.
 
-The reviewer also found that each of the three cases of the second review
+The same pass found that each of the three cases of the second review
 holds for the plan as it stood.

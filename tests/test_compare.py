@@ -75,31 +75,34 @@ def rows_by_key(rows):
 def test_table_of_every_corner(tmp_path):
     print("compare: three figures at three corners, none off by 20%")
     report = write_report(tmp_path / "signoff")
-    rows = compare.compare(DESIGN, report, CASES / "compare_sizing.json")
+    rows, elsewhere = compare.compare(DESIGN, report, CASES / "compare_sizing.json")
     table = compare.format_table(rows)
     print(table)
-    assert len(rows) == 12
+    assert len(rows) == 9
     assert "MISS" not in table
-    row = rows_by_key(rows)[("ss_hot", "path_res_ohm")]
+    assert [row.prediction for row in rows[:3]] == ["path_res_extracted_ohm"] * 3
+    assert [row.corner for row in rows[:3]] == ["tt", "ss_hot", "ff_cold"]
+    row = rows_by_key(rows)[("ss_hot", "path_res_extracted_ohm")]
     assert row.simulated == 1.012
     assert row.limit == "<= 1.5"
     assert row.margin == pytest.approx(0.488)
     assert row.difference_pct == pytest.approx((1.05 - 1.012) / 1.012 * 100)
     assert row.netlist == "layout"
-    wired = rows_by_key(rows)[("ss_hot", "path_res_wired_ohm")]
-    assert wired.figure == "ron.path_res_ohm" and wired.simulated == 1.012 and wired.predicted == 1.17
-    assert rows_by_key(rows)[("tt", "ron_high_ohm")].limit == ""
+    assert elsewhere == {"path_res_ohm": "schematic", "ron_high_ohm": "schematic", "ron_low_ohm": "schematic",
+                         "path_res_wired_ohm": "wire corner"}
+    assert rows_by_key(rows)[("tt", "ron_high_extracted_ohm")].limit == ""
 
 
 @pytest.mark.parametrize("factor, miss", [(1.201, True), (1.199, False), (0.799, True), (0.801, False)])
 def test_miss_just_past_twenty_percent(tmp_path, factor, miss):
     print(f"compare: prediction {factor:.3f} x the simulation, MISS expected: {miss}")
     report = write_report(tmp_path / "signoff")
-    sizing = write_sizing(tmp_path, ron_low_ohm={"ff_cold": 0.2444 * factor})
-    rows = compare.compare(DESIGN, report, sizing)
-    row = rows_by_key(rows)[("ff_cold", "ron_low_ohm")]
+    sizing = write_sizing(tmp_path, ron_low_extracted_ohm={"ff_cold": 0.2444 * factor})
+    rows, _ = compare.compare(DESIGN, report, sizing)
+    row = rows_by_key(rows)[("ff_cold", "ron_low_extracted_ohm")]
     assert row.miss is miss
-    line = [text for text in compare.format_table(rows).splitlines() if text.startswith("ff_cold  ron_low_ohm")][0]
+    line = [text for text in compare.format_table(rows).splitlines()
+            if text.split()[:2] == ["ff_cold", "ron_low_extracted_ohm"]][0]
     print(line)
     assert line.endswith("MISS") is miss
     assert sum(row.miss for row in rows) == int(miss)
@@ -112,10 +115,9 @@ def test_worst_of_two_paths_is_taken(tmp_path, order):
     runs["ss_hot"]["path_res_ohm"] = list(order)
     runs["ss_hot"]["ron_high_ohm"] = [order[0] / 2, order[1] / 2]
     report = write_report(tmp_path / "signoff", runs)
-    rows = rows_by_key(compare.compare(DESIGN, report, CASES / "compare_sizing.json"))
-    assert rows[("ss_hot", "path_res_ohm")].simulated == 0.95
-    assert rows[("ss_hot", "path_res_wired_ohm")].simulated == 0.95
-    assert rows[("ss_hot", "ron_high_ohm")].simulated == 0.475
+    rows = rows_by_key(compare.compare(DESIGN, report, CASES / "compare_sizing.json")[0])
+    assert rows[("ss_hot", "path_res_extracted_ohm")].simulated == 0.95
+    assert rows[("ss_hot", "ron_high_extracted_ohm")].simulated == 0.475
 
 
 def test_worst_of_a_lower_bound_is_the_least():
@@ -211,7 +213,7 @@ def project(tmp_path, runs=RUNS, **predicted):
 
 def test_verb_prints_a_miss_and_succeeds(tmp_path, monkeypatch, capsys):
     print("compare: the verb with one MISS")
-    project(tmp_path, path_res_ohm={"tt": 0.784 * 1.25})
+    project(tmp_path, path_res_extracted_ohm={"tt": 0.784 * 1.25})
     monkeypatch.chdir(tmp_path)
     assert main(["compare", "designs/sky130.toml"]) == 0
     out = capsys.readouterr().out
@@ -220,7 +222,7 @@ def test_verb_prints_a_miss_and_succeeds(tmp_path, monkeypatch, capsys):
     csv = (tmp_path / "build" / "sky130" / "compare" / "predicted_vs_simulated.csv").read_text()
     assert csv.splitlines()[0] == ("corner,prediction,figure,predicted,simulated,difference_pct,limit,margin,"
                                    "unit,netlist,mark")
-    assert "tt,path_res_ohm,ron.path_res_ohm,0.98,0.784,+25.0,<= 1.5,+0.716,ohm,layout,MISS" in csv
+    assert "tt,path_res_extracted_ohm,ron.path_res_ohm,0.98,0.784,+25.0,<= 1.5,+0.716,ohm,layout,MISS" in csv
     assert csv.count("MISS") == 1
     markdown = (tmp_path / "build" / "sky130" / "compare" / "predicted_vs_simulated.md").read_text()
     assert markdown.startswith("Made by `bridgesizer compare designs/sky130.toml`")
@@ -242,3 +244,24 @@ def test_design_without_limits_fails(tmp_path):
     design.write_text('kit = "nokit"\nlimits = "x.toml"\n')
     with pytest.raises(compare.KitError, match="nokit"):
         compare.read_design(design)
+
+
+def test_report_of_two_netlists_fails(tmp_path):
+    print("compare: values.csv naming two netlists")
+    report = write_report(tmp_path / "signoff")
+    table = tmp_path / "signoff" / "spec" / "values.csv"
+    table.write_text(table.read_text().replace("tt,0.784,ohm,layout", "tt,0.784,ohm,schematic"))
+    with pytest.raises(compare.ReportError, match="one netlist"):
+        compare.compare(DESIGN, report, CASES / "compare_sizing.json")
+
+
+def test_sizing_with_no_layout_prediction_fails(tmp_path):
+    print("compare: a sizing that predicts only the schematic")
+    report = write_report(tmp_path / "signoff")
+    sizing = json.loads((CASES / "compare_sizing.json").read_text())
+    for name in ("path_res_extracted_ohm", "ron_high_extracted_ohm", "ron_low_extracted_ohm", "path_res_wired_ohm"):
+        del sizing["predicted"][name]
+    path = tmp_path / "sizing.json"
+    path.write_text(json.dumps(sizing))
+    with pytest.raises(compare.DesignError, match="layout netlist"):
+        compare.compare(DESIGN, report, path)
