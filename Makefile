@@ -11,7 +11,7 @@ STAMP := build/.installed
 all: build
 
 # Install the package and its Python dependencies once
-$(STAMP): pyproject.toml
+$(STAMP):
 	$(PYTHON) -m pip install --quiet -e '.[test]'
 	mkdir -p $(HOME)/.xschem build
 	touch $@

@@ -10,6 +10,8 @@ HIGH_FILE = "parameters_res_high.spice"
 TYPICAL_FILE = "parameters_res_nom.spice"
 MODEL_FILE = "models_resistors.spice"
 LIBRARY_FILE = "sky130.lib.spice"
+RESCAP_TYPICAL = "res_typical__cap_typical.spice"
+RESCAP_HIGH = "res_high__cap_high.spice"
 
 # layer: (resistance parameter, temperature coefficient suffix, unit)
 LAYERS = {
@@ -21,10 +23,18 @@ LAYERS = {
     "met4": ("sw_sky130_fd_pr__res_generic_m4_rs", "sky130_fd_pr__res_generic_m4", "ohm/sq"),
     "met5": ("sw_sky130_fd_pr__res_generic_m5_rs", "sky130_fd_pr__res_generic_m5", "ohm/sq"),
     "mcon": ("sw_rcl1", "rcl1", "ohm/cut"),
+    "licon_n": ("sw_rcn", "rcn", "ohm/cut"),
+    "licon_poly": ("sw_rcp1", "rcgp", "ohm/cut"),
     "via": ("sw_rcvia", "rvia", "ohm/cut"),
     "via2": ("sw_rcvia2", "rvia2", "ohm/cut"),
     "via3": ("sw_rcvia3", "rvia3", "ohm/cut"),
     "via4": ("sw_rcvia4", "rvia4", "ohm/cut"),
+}
+
+# The continuous parameter files give no corner for the p+ contact, so it is
+# read from the kit's rescap corner files: (parameter, temperature coefficient suffix, unit)
+RESCAP_LAYERS = {
+    "licon_p": ("rcp", "rcp", "ohm/cut"),
 }
 
 # Magic's names for each layer, from the kit's tech file
@@ -37,6 +47,9 @@ MAGIC_NAMES = {
     "met4": ["met4", "m4", "metal4"],
     "met5": ["met5", "m5", "metal5"],
     "mcon": ["mcon", "viali", "m1c", "v0"],
+    "licon_n": ["ndc", "nsc", "mvndc", "mvnsc"],
+    "licon_p": ["pdc", "psc", "mvpdc", "mvpsc"],
+    "licon_poly": ["pc", "xpc"],
     "via": ["via", "via1", "m2c", "v1"],
     "via2": ["via2", "m3c", "v2"],
     "via3": ["via3", "v3"],
@@ -45,11 +58,13 @@ MAGIC_NAMES = {
 
 METALS = ["li1", "met1", "met2", "met3", "met4", "met5"]
 VIAS = ["mcon", "via", "via2", "via3", "via4"]
+CONTACTS = ["licon_n", "licon_p", "licon_poly"]
 
 _NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 _CORNER_PARAM = re.compile(
     rf"^\.param\s+(\w+)\s*=\s*\{{\s*({_NUMBER})\s*\+\s*corner_factor\s*\*\s*({_NUMBER})\s*\}}", re.I)
 _PLAIN_PARAM = re.compile(rf"^\.param\s+(\w+)\s*=\s*({_NUMBER})\s*(?:$|\s)", re.I)
+_CONTINUED_PARAM = re.compile(rf"^\+\s*(\w+)\s*=\s*({_NUMBER})\s*$", re.I)
 
 
 @dataclass(frozen=True)
@@ -103,6 +118,16 @@ def plain_params(path):
     return values
 
 
+def continued_params(path):
+    """Parameters written one to a continuation line, as in the rescap files."""
+    values = {}
+    for line in _read(path):
+        match = _CONTINUED_PARAM.match(line.strip())
+        if match:
+            values[match.group(1).lower()] = float(match.group(2))
+    return values
+
+
 def corner_factor(library, params_file):
     """corner_factor of the library sections that include params_file."""
     factors = set()
@@ -138,9 +163,10 @@ def corner_factor(library, params_file):
     return factors.pop()
 
 
-def wiring_factors(model_dir, typical_c, hot_c, library=None):
+def wiring_factors(model_dir, typical_c, hot_c, library=None, rescap_dir=None):
     """k of every layer and via, the high corner at hot_c against typical at typical_c."""
     model_dir = Path(model_dir)
+    rescap_dir = Path(rescap_dir) if rescap_dir else model_dir.parent / "rescap"
     library = Path(library) if library else model_dir / LIBRARY_FILE
     high_path = model_dir / HIGH_FILE
     typical_path = model_dir / TYPICAL_FILE
@@ -170,6 +196,23 @@ def wiring_factors(model_dir, typical_c, hot_c, library=None):
         )
         if factors[layer].typical <= 0:
             raise KitError(f"{typical_path}: {resistance} is not positive")
+
+    rescap_typical_path = rescap_dir / RESCAP_TYPICAL
+    rescap_high_path = rescap_dir / RESCAP_HIGH
+    rescap_typical = continued_params(rescap_typical_path)
+    rescap_high = continued_params(rescap_high_path)
+    for layer, (resistance, suffix, unit) in RESCAP_LAYERS.items():
+        factors[layer] = Factor(
+            layer=layer,
+            unit=unit,
+            typical=lookup(rescap_typical, resistance, rescap_typical_path),
+            high=lookup(rescap_high, resistance, rescap_high_path),
+            tc1=lookup(coefficients, "tc1" + suffix, model_path),
+            tc2=coefficients.get(("tc2" + suffix).lower(), 0.0),
+            delta_t=hot_c - typical_c,
+        )
+        if factors[layer].typical <= 0:
+            raise KitError(f"{rescap_typical_path}: {resistance} is not positive")
     return factors
 
 

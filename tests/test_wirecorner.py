@@ -34,7 +34,7 @@ def test_known_layer_takes_its_k():
 def test_layer_without_k_takes_the_largest():
     print("a layer with no k and a class of no known layer take the largest k")
     _, rows = scaled_lines()
-    assert rows["ndc,nsc"].layer == "licon"
+    assert rows["ndc,nsc"].layer == "licon_n"
     assert rows["ndc,nsc"].k == max(K.values())
     assert rows["(allfoo)/metal9"].layer == "unknown"
     assert rows["(allfoo)/metal9"].scaled == math.ceil(100 * max(K.values()))

@@ -29,6 +29,9 @@ ext2sim
 # Split every net into its resistor network
 extresist tolerance 10
 extresist threshold 0
+if {[info exists ::env(EXTRACT_NETS)] && $::env(EXTRACT_NETS) ne ""} {
+    foreach net $::env(EXTRACT_NETS) { extresist include $net }
+}
 extresist all
 
 # Write the netlist with the networks
