@@ -1,36 +1,24 @@
 """Views of the stage from a committed sizing"""
 
-import json
 import shutil
-import tomllib
 from pathlib import Path
 
 from bridgesizer.errors import DesignError
+from bridgesizer.files import read_json, read_toml
 from bridgesizer.kits import get_kit
 
 VIEWS = ("schematic", "benches", "layout")
 
 
 def read_kit_name(design_path: Path) -> str:
-    try:
-        with open(design_path, "rb") as handle:
-            design = tomllib.load(handle)
-    except FileNotFoundError:
-        raise DesignError(f"design file {design_path} does not exist") from None
-    except tomllib.TOMLDecodeError as error:
-        raise DesignError(f"design file {design_path} is not valid TOML: {error}") from None
+    design = read_toml(design_path, "design file")
     if "kit" not in design:
         raise DesignError(f"design file {design_path} names no kit")
     return get_kit(design["kit"]).name
 
 
 def read_sizing(path: Path) -> dict:
-    try:
-        sizing = json.loads(path.read_text())
-    except FileNotFoundError:
-        raise DesignError(f"sizing {path} does not exist; run `bridgesizer size` first") from None
-    except json.JSONDecodeError as error:
-        raise DesignError(f"sizing {path} is not valid JSON: {error}") from None
+    sizing = read_json(path, "sizing", "; run `bridgesizer size` first")
     for side in ("pfet", "nfet"):
         entry = sizing.get("switch_leg", {}).get(side)
         if not entry:

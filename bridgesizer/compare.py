@@ -6,12 +6,12 @@ import json
 import math
 import os
 import tempfile
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 from bridgesizer import spice
 from bridgesizer.benches import FIGURES
+from bridgesizer.files import read_json, read_toml
 from bridgesizer.errors import BridgeError, DesignError, KitError
 from bridgesizer.kits import get_kit
 
@@ -94,20 +94,10 @@ class Row:
         return min(margins) if margins else None
 
 
-def _toml(path, what):
-    try:
-        with open(path, "rb") as handle:
-            return tomllib.load(handle)
-    except FileNotFoundError:
-        raise DesignError(f"{what} {path} does not exist") from None
-    except tomllib.TOMLDecodeError as error:
-        raise DesignError(f"{what} {path} is not valid TOML: {error}") from None
-
-
 def read_design(path):
     """The kit name and the limits file of a design."""
     path = Path(path)
-    design = _toml(path, "design file")
+    design = read_toml(path, "design file")
     for key in ("kit", "limits"):
         if not isinstance(design.get(key), str):
             raise DesignError(f"design file {path} names no {key}")
@@ -120,7 +110,7 @@ def read_design(path):
 
 def read_limits(path):
     """The specification's rows by figure (bench.name): row name, min, max, unit."""
-    rows = _toml(path, "limits file").get("spec")
+    rows = read_toml(path, "limits file").get("spec")
     if not isinstance(rows, list):
         raise DesignError(f"limits file {path} has no [[spec]] rows")
     limits = {}
@@ -135,12 +125,7 @@ def read_limits(path):
 def read_predictions(path):
     """The sizing's predictions: figure -> corner -> value."""
     path = Path(path)
-    try:
-        sizing = json.loads(path.read_text())
-    except FileNotFoundError:
-        raise DesignError(f"sizing {path} does not exist; run `bridgesizer size` first") from None
-    except json.JSONDecodeError as error:
-        raise DesignError(f"sizing {path} is not valid JSON: {error}") from None
+    sizing = read_json(path, "sizing", "; run `bridgesizer size` first")
     predicted = sizing.get("predicted") if isinstance(sizing, dict) else None
     if not isinstance(predicted, dict) or not predicted:
         raise DesignError(f"sizing {path} has no predicted section")

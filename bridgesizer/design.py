@@ -2,11 +2,11 @@
 
 import math
 import os
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 from bridgesizer import equations
+from bridgesizer.files import read_toml
 from bridgesizer.errors import BridgeError, DesignError, KitError
 from bridgesizer.kits import get_kit
 
@@ -97,18 +97,6 @@ class Design:
     cin1_f: float
 
 
-def _toml(path, what):
-    try:
-        with open(path, "rb") as handle:
-            return tomllib.load(handle)
-    except FileNotFoundError:
-        raise DesignError(f"{what} {path} does not exist") from None
-    except OSError as error:
-        raise DesignError(f"{what} {path}: {error.strerror}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise DesignError(f"{what} {path} is not valid TOML: {error}") from None
-
-
 def _check(path, table, schema, prefix=""):
     values = {}
     for key in table:
@@ -158,7 +146,7 @@ def _spec_row(path, rows, name, bound):
 
 def load_limits(path):
     path = Path(path)
-    data = _toml(path, "limits file")
+    data = read_toml(path, "limits file")
     rows = data.get("spec")
     if not isinstance(rows, list):
         raise DesignError(f"{path}: no [[spec]] rows")
@@ -187,7 +175,7 @@ def load_limits(path):
 def load_design(path):
     """Read and check a design file; relative paths in it are taken from its own folder."""
     path = Path(path)
-    values = _check(path, _toml(path, "design file"), SCHEMA)
+    values = _check(path, read_toml(path, "design file"), SCHEMA)
 
     try:
         kit = get_kit(values["kit"])

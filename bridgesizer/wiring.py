@@ -183,36 +183,28 @@ def wiring_factors(model_dir, typical_c, hot_c, library=None, rescap_dir=None):
         except KeyError:
             raise KitError(f"{path}: parameter {name} is missing") from None
 
-    factors = {}
-    for layer, (resistance, suffix, unit) in LAYERS.items():
-        factors[layer] = Factor(
-            layer=layer,
-            unit=unit,
-            typical=lookup(typical, resistance, typical_path),
-            high=lookup(high, resistance, high_path),
-            tc1=lookup(coefficients, "tc1" + suffix, model_path),
-            tc2=coefficients.get(("tc2" + suffix).lower(), 0.0),
-            delta_t=hot_c - typical_c,
-        )
-        if factors[layer].typical <= 0:
-            raise KitError(f"{typical_path}: {resistance} is not positive")
-
+    # Each source: its layers, typical and high tables and their paths
     rescap_typical_path = rescap_dir / RESCAP_TYPICAL
     rescap_high_path = rescap_dir / RESCAP_HIGH
-    rescap_typical = continued_params(rescap_typical_path)
-    rescap_high = continued_params(rescap_high_path)
-    for layer, (resistance, suffix, unit) in RESCAP_LAYERS.items():
-        factors[layer] = Factor(
-            layer=layer,
-            unit=unit,
-            typical=lookup(rescap_typical, resistance, rescap_typical_path),
-            high=lookup(rescap_high, resistance, rescap_high_path),
-            tc1=lookup(coefficients, "tc1" + suffix, model_path),
-            tc2=coefficients.get(("tc2" + suffix).lower(), 0.0),
-            delta_t=hot_c - typical_c,
-        )
-        if factors[layer].typical <= 0:
-            raise KitError(f"{rescap_typical_path}: {resistance} is not positive")
+    sources = [
+        (LAYERS, typical, typical_path, high, high_path),
+        (RESCAP_LAYERS, continued_params(rescap_typical_path), rescap_typical_path,
+         continued_params(rescap_high_path), rescap_high_path),
+    ]
+    factors = {}
+    for layers, typical_table, typical_source, high_table, high_source in sources:
+        for layer, (resistance, suffix, unit) in layers.items():
+            factors[layer] = Factor(
+                layer=layer,
+                unit=unit,
+                typical=lookup(typical_table, resistance, typical_source),
+                high=lookup(high_table, resistance, high_source),
+                tc1=lookup(coefficients, "tc1" + suffix, model_path),
+                tc2=coefficients.get(("tc2" + suffix).lower(), 0.0),
+                delta_t=hot_c - typical_c,
+            )
+            if factors[layer].typical <= 0:
+                raise KitError(f"{typical_source}: {resistance} is not positive")
     return factors
 
 

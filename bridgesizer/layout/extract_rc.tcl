@@ -27,11 +27,10 @@ ext2sim labels on
 ext2sim
 
 # Split every net into its resistor network
+# Magic's network simplification took over 20 minutes on the full switch_leg,
+# so the networks are left whole (about 600,000 resistors, read in seconds).
 extresist tolerance 10
-extresist threshold 0
-if {[info exists ::env(EXTRACT_NETS)] && $::env(EXTRACT_NETS) ne ""} {
-    foreach net $::env(EXTRACT_NETS) { extresist include $net }
-}
+extresist simplify off
 extresist all
 
 # Write the netlist with the networks
