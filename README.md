@@ -36,3 +36,7 @@ Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means 
 | `bridgesizer compare designs/sky130.toml` | predicted against simulated figures, from the last sign-off run |
 
 The Makefile strings them together (`make fit`, `make build`, `make views`, `make wire-corner`, `make benchmark`, `make signoff`, each with KIT=sky130). `make views` copies freshly built netlists, schematics, benches and sizing over the committed ones, and the sign-off's rebuilt check holds the committed copies to the built ones.
+
+## Documents
+
+doc/stage.rst describes the stage and its blocks, with the rules that bind the blocks not built yet. doc/characterisation.rst gives the measured figures of the SKY130 switches, each with the run that made it. doc/design_review.rst lists the review findings and the test or run that covers each.
