@@ -40,7 +40,7 @@ PITCH = 200
 WIRE = 20
 PFET_ROW = -200
 NFET_ROW = 100
-XSCHEM_TIMEOUT_S = 300
+XSCHEM_TIMEOUT_S = None
 
 
 class NetlistError(BridgeError):

@@ -18,9 +18,9 @@ from bridgesizer.kits import require_tool
 
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 
-# Generous: a deck that loads the sky130 models and runs a few sweeps takes
-# well under a minute; ten minutes means it hangs. A time-out is an error.
-DEFAULT_TIMEOUT_S = 600.0
+# Runs are bounded by count (points, periods), not by wall time, so none has a
+# time-out unless its caller sets one. A time-out, when set, is an error.
+DEFAULT_TIMEOUT_S = None
 
 # `name = value [more text]` at the start of a line. The name may carry the
 # brackets and parentheses that print uses for vectors (i(vd), v(out)).

@@ -23,7 +23,7 @@ EXTRACT_SCRIPT = Path(__file__).parent / "layout" / "extract_rc.tcl"
 SIGNOFF_NETLIST = "build/extracted/{cell}.spice"
 AGREEMENT = 0.03
 HEAVY_JOBS = 2
-MAGIC_TIMEOUT_S = 1800.0
+MAGIC_TIMEOUT_S = None
 
 # Layer of every resistance class in the extract section of the kit's Magic tech file.
 # A class that is missing here, or whose layer has no k, takes the largest k of all.
