@@ -94,21 +94,27 @@ cannot reduce.
 Run time
 --------
 
-======================================================  ====================
-run                                                     time
-======================================================  ====================
-device fit, ``bridgesizer fit sky130 --jobs 3``          35 s wall, 1.51
-                                                        core-minutes (the
-                                                        run recorded in the
-                                                        table's header)
-signoff run with both faults, two cores                 6.4 min wall
-wire corner, two cores                                  11.4 min wall
-whole CI run, two cores                                 18.7 min wall, 29.0
-                                                        core-minutes of user
-                                                        time
-one carrier period of the extracted legs at tt          1.48 core-minutes of
-(``make benchmark KIT=sky130``, commit 72b8b41)           ngspice (aim 1.5)
-======================================================  ====================
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - run
+     - time
+   * - device fit, ``bridgesizer fit sky130 --jobs 3`` (the run recorded in
+       the header of data/sky130/device_fit.csv)
+     - 35 s wall, 1.51 core-minutes
+   * - signoff run with both faults, eight cores (the CI command without
+       taskset, commit bc00180)
+     - 4.3 min wall, 6.8 core-minutes
+   * - signoff run with both faults, two cores
+     - 6.4 min wall
+   * - wire corner, two cores
+     - 11.4 min wall
+   * - whole CI run, two cores
+     - 18.7 min wall, 29.0 core-minutes of user time
+   * - one carrier period of the extracted legs at tt (``make benchmark
+       KIT=sky130``, commit 72b8b41)
+     - 1.48 core-minutes of ngspice (aim 1.5)
 
 The benchmark drives two ``switch_leg`` cells at 250 kHz into the Butterworth
 filter and 32 ohm from the filter's periodic state, at the duty for 100 mW. It
