@@ -5,13 +5,12 @@ import io
 import json
 import math
 import os
-import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
 from bridgesizer import spice
 from bridgesizer.benches import FIGURES
-from bridgesizer.files import read_json, read_toml
+from bridgesizer.files import read_json, read_toml, write_text
 from bridgesizer.errors import BridgeError, DesignError, KitError
 from bridgesizer.kits import get_kit
 
@@ -305,14 +304,7 @@ def write_table(rows, out_dir, command="bridgesizer compare"):
         writer.writerow(_cells(row))
     texts = {"predicted_vs_simulated.csv": buffer.getvalue(),
              "predicted_vs_simulated.md": _markdown(rows, command)}
-    paths = []
-    for name, text in texts.items():
-        handle, temporary = tempfile.mkstemp(prefix=f".{name}.", dir=out_dir)
-        with os.fdopen(handle, "w") as out:
-            out.write(text)
-        os.replace(temporary, out_dir / name)
-        paths.append(out_dir / name)
-    return paths
+    return [write_text(out_dir / name, text) for name, text in texts.items()]
 
 
 def main(args):

@@ -1,7 +1,10 @@
 """Reading the tool's TOML and JSON inputs"""
 
 import json
+import os
+import tempfile
 import tomllib
+from pathlib import Path
 
 from bridgesizer.errors import DesignError
 
@@ -28,3 +31,20 @@ def read_json(path, what, hint=""):
         raise DesignError(f"{what} {path}: {error.strerror}") from None
     except (json.JSONDecodeError, UnicodeDecodeError) as error:
         raise DesignError(f"{what} {path} is not valid JSON: {error}") from None
+
+
+def write_text(path, text):
+    """Write text beside path under a temporary name and move it into place."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    handle, temporary = tempfile.mkstemp(prefix=f".{path.name}.", suffix=".tmp", dir=path.parent)
+    try:
+        with os.fdopen(handle, "w") as out:
+            out.write(text)
+        os.chmod(temporary, 0o644)
+        os.replace(temporary, path)
+    except BaseException:
+        if os.path.exists(temporary):
+            os.unlink(temporary)
+        raise
+    return path

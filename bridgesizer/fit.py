@@ -15,7 +15,6 @@ import re
 import shlex
 import subprocess
 import sys
-import tempfile
 import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass
@@ -24,6 +23,7 @@ from pathlib import Path
 import pandas as pd
 
 from bridgesizer import spice
+from bridgesizer.files import write_text
 from bridgesizer.errors import BridgeError, DesignError, KitError, SimulationError
 from bridgesizer.kits import get_kit
 
@@ -402,16 +402,7 @@ def write_table(path, kit, hash_hex, rows, extra=()):
                               key=lambda s: s.map(order) if s.name == "role" else
                               (s.map({c: i for i, c in enumerate(CORNERS)}) if s.name == "corner" else s))
     body = frame.to_csv(index=False, float_format="%.6g", lineterminator="\n")
-    fd, tmp = tempfile.mkstemp(prefix=path.name + ".", suffix=".tmp", dir=path.parent)
-    try:
-        with os.fdopen(fd, "w") as out:
-            out.write(header(kit, hash_hex, extra))
-            out.write(body)
-        os.replace(tmp, path)
-    except BaseException:
-        if os.path.exists(tmp):
-            os.unlink(tmp)
-        raise
+    write_text(path, header(kit, hash_hex, extra) + body)
 
 
 def load_fit(path):

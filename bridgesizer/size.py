@@ -4,11 +4,11 @@ import json
 import math
 import os
 import re
-import tempfile
 from pathlib import Path
 
 from bridgesizer import equations, fit, wiring
 from bridgesizer.design import load_design
+from bridgesizer.files import write_text
 from bridgesizer.errors import DesignError, KitError
 
 SWITCH_ROLES = {"nfet": "nfet_hv", "pfet": "pfet_hv"}
@@ -308,18 +308,7 @@ def _shown(path):
 
 
 def write_json(path, content):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    handle, temporary = tempfile.mkstemp(prefix=path.name + ".", suffix=".tmp", dir=path.parent)
-    try:
-        with os.fdopen(handle, "w") as out:
-            json.dump(content, out, indent=2)
-            out.write("\n")
-        os.replace(temporary, path)
-    except BaseException:
-        if os.path.exists(temporary):
-            os.unlink(temporary)
-        raise
+    write_text(path, json.dumps(content, indent=2) + "\n")
 
 
 def table_lines(sizing):
