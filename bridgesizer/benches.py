@@ -1,12 +1,10 @@
 """Testbenches for signoff"""
 
-import os
-import shutil
-import tempfile
 from pathlib import Path
 
 import jinja2
 
+from bridgesizer.files import write_text
 from bridgesizer.schematic import switch_sizes
 
 LOAD_MA = 80
@@ -33,13 +31,4 @@ def write_benches(sizing, out_dir, source="sizing"):
     decks = {"ron": render_ron()}
 
     out_dir = Path(out_dir)
-    out_dir.mkdir(parents=True, exist_ok=True)
-    staging = Path(tempfile.mkdtemp(prefix=".staging-", dir=out_dir))
-    try:
-        for name, text in decks.items():
-            (staging / f"{name}.sp").write_text(text)
-        for name in decks:
-            os.replace(staging / f"{name}.sp", out_dir / f"{name}.sp")
-    finally:
-        shutil.rmtree(staging, ignore_errors=True)
-    return {name: out_dir / f"{name}.sp" for name in decks}
+    return {name: write_text(out_dir / f"{name}.sp", text) for name, text in decks.items()}

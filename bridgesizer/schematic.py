@@ -9,6 +9,7 @@ from pathlib import Path
 
 import jinja2
 
+from bridgesizer.files import write_text
 from bridgesizer.errors import BridgeError, DesignError, KitError
 from bridgesizer.kits import get_kit, require_tool
 
@@ -156,23 +157,9 @@ def render(sizing, source="the sizing"):
     return {f"{CELL}.sch": schematic, f"{CELL}.sym": symbol}
 
 
-def _move_into(files, out_dir):
-    out_dir = Path(out_dir)
-    out_dir.mkdir(parents=True, exist_ok=True)
-    staging = Path(tempfile.mkdtemp(prefix=".staging-", dir=out_dir))
-    try:
-        for name, text in files.items():
-            (staging / name).write_text(text)
-        for name in files:
-            os.replace(staging / name, out_dir / name)
-    finally:
-        shutil.rmtree(staging, ignore_errors=True)
-    return {name: out_dir / name for name in files}
-
-
 def write_switch_leg(sizing, out_dir, source="the sizing"):
-    """Write switch_leg.sym and switch_leg.sch into out_dir; returns both paths."""
-    paths = _move_into(render(sizing, source), out_dir)
+    """Write switch_leg.sym and switch_leg.sch into out_dir; returns the schematic's path."""
+    paths = {name: write_text(Path(out_dir) / name, text) for name, text in render(sizing, source).items()}
     return paths[f"{CELL}.sch"]
 
 
