@@ -5,22 +5,19 @@ import math
 import re
 import resource
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import jinja2
 import numpy
 import scipy.linalg
 
-from bridgesizer import spice
+from bridgesizer import equations, spice
+from bridgesizer.design import load_design
 from bridgesizer.errors import BridgeError, DesignError, SimulationError
 from bridgesizer.kits import get_kit
 from bridgesizer.wirecorner import find, model_lines, need, read_config, read_netlist, SIGNOFF_NETLIST
 
-CARRIER_HZ = 250e3
-POWER_W = 0.1
-LOAD_OHM = 32.0
-INDUCTANCE_H = 144e-6
-CAPACITANCE_F = 140.7e-9
 EDGE_S = 1e-9
 NONOVERLAP_S = 5e-9
 TMAX_S = 10e-9
@@ -37,6 +34,22 @@ _RUSAGE = {
     "timepoints": re.compile(r"^Transient timepoints = (\S+)", re.M),
     "equations": re.compile(r"^Circuit Equations = (\S+)", re.M),
 }
+
+
+@dataclass(frozen=True)
+class Operating:
+    power_w: float
+    load_ohm: float
+    carrier_hz: float
+    inductance_h: float
+    capacitance_f: float
+
+
+def operating_point(design, power_w=None):
+    """Power, load, carrier and the Butterworth filter of a design."""
+    filter_ = equations.butterworth(design.load_ohm, design.filter_fc_hz)
+    return Operating(design.power_w if power_w is None else power_w, design.load_ohm, design.carrier_hz,
+                     filter_.l_leg_h, filter_.c_load_f)
 
 
 def duty_for_power(power, load, pvdd, rpath):
@@ -67,13 +80,13 @@ def periodic_state(pvdd, rpath, load, inductance, capacitance, period, duty):
     return float(start[0]), float(start[1])
 
 
-def render(header=(), ideal_rpath=None, pvdd=3.3, power=POWER_W, periods=1, from_rest=False):
+def render(operating, header=(), ideal_rpath=None, pvdd=3.3, periods=1, from_rest=False):
     environment = jinja2.Environment(loader=jinja2.PackageLoader("bridgesizer", "templates"),
                                      undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
     return environment.get_template("period.sp.j2").render(
         header=list(header), ideal=ideal_rpath is not None, ideal_rpath=ideal_rpath, pvdd=pvdd,
-        power=power, load=LOAD_OHM, inductance=INDUCTANCE_H, capacitance=CAPACITANCE_F,
-        period=1 / CARRIER_HZ, edge=EDGE_S, nonoverlap=NONOVERLAP_S, tmax=TMAX_S, tstep=TMAX_S,
+        power=operating.power_w, load=operating.load_ohm, inductance=operating.inductance_h,
+        capacitance=operating.capacitance_f, period=1 / operating.carrier_hz, edge=EDGE_S, nonoverlap=NONOVERLAP_S, tmax=TMAX_S, tstep=TMAX_S,
         settle=SETTLE_S, periods=periods, from_rest=from_rest)
 
 
@@ -101,7 +114,8 @@ def _children_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
-def run(config_path, corner_name, cell, run_dir, power):
+def run(config_path, design_path, corner_name, cell, run_dir, power):
+    operating = operating_point(load_design(design_path), power)
     config = read_config(config_path)
     kit = get_kit(config.get("kit", ""))
     corner = find(config, "corner", corner_name, config_path)
@@ -119,7 +133,7 @@ def run(config_path, corner_name, cell, run_dir, power):
     if options:
         header.append(f".options {options}")
     header.append(f'.include "{netlist_path.resolve()}"')
-    deck = render(header, pvdd=pvdd, power=power)
+    deck = render(operating, header, pvdd=pvdd)
 
     print(f"period benchmark: {cell} at {corner_name}, {netlist.devices} devices, "
           f"{netlist.resistors} resistors, {netlist.capacitors} capacitors ({netlist_path})")
@@ -146,11 +160,12 @@ def main(argv=None):
     parser.add_argument("--config", default="signoff/hbridge_sky130.toml")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--cell", default="switch_leg")
-    parser.add_argument("--power", type=float, default=POWER_W, help="output power in W (default 0.1)")
+    parser.add_argument("--design", default="designs/sky130.toml")
+    parser.add_argument("--power", type=float, default=None, help="output power in W (default the design's)")
     parser.add_argument("--run-dir", default="build/period")
     args = parser.parse_args(argv)
     try:
-        return run(args.config, args.corner, args.cell, args.run_dir, args.power)
+        return run(args.config, args.design, args.corner, args.cell, args.run_dir, args.power)
     except BridgeError as error:
         print(f"FAIL: {error}", file=sys.stderr)
         return 2

@@ -1,13 +1,26 @@
 """The one-period benchmark's arithmetic"""
 
 import math
+from pathlib import Path
 
 import pytest
 
 from bridgesizer import period, spice
+from bridgesizer.design import load_design
 from bridgesizer.errors import DesignError, SimulationError
 
-PERIOD_S = 1 / period.CARRIER_HZ
+REPO = Path(__file__).resolve().parents[1]
+PERIOD_S = 1 / 250e3
+
+
+def test_operating_point_from_the_design():
+    print("benchmark operating point from designs/sky130.toml")
+    operating = period.operating_point(load_design(REPO / "designs" / "sky130.toml"))
+    assert operating.power_w == pytest.approx(0.1)
+    assert operating.load_ohm == 32
+    assert operating.carrier_hz == pytest.approx(250e3)
+    assert operating.inductance_h == pytest.approx(144e-6, rel=2e-3)
+    assert operating.capacitance_f == pytest.approx(140.7e-9, rel=2e-3)
 
 
 def test_duty_for_100_mw():
@@ -33,7 +46,8 @@ def test_periodic_state_returns_after_one_period():
 
 def test_deck_state_against_a_long_run_from_rest(tmp_path):
     print("deck arithmetic against 40 periods from rest of the ideal circuit")
-    deck = period.render(ideal_rpath=1.2, periods=40, from_rest=True)
+    operating = period.Operating(0.1, 32, 250e3, 144e-6, 140.7e-9)
+    deck = period.render(operating, ideal_rpath=1.2, periods=40, from_rest=True)
     figures = spice.run(deck, tmp_path, "ideal", ("rpath_ohm", "duty", "i_start_a", "v_start_v",
                                                   "i_end_a", "v_end_v"))
     assert figures["rpath_ohm"] == pytest.approx(1.2, rel=1e-3)
