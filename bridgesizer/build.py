@@ -6,6 +6,7 @@ from pathlib import Path
 from bridgesizer.errors import DesignError
 from bridgesizer.files import read_json, read_toml
 from bridgesizer.kits import get_kit
+from bridgesizer.schematic import switch_sizes
 
 VIEWS = ("schematic", "benches", "layout")
 
@@ -19,13 +20,7 @@ def read_kit_name(design_path: Path) -> str:
 
 def read_sizing(path: Path) -> dict:
     sizing = read_json(path, "sizing", "; run `bridgesizer size` first")
-    for side in ("pfet", "nfet"):
-        entry = sizing.get("switch_leg", {}).get(side)
-        if not entry:
-            raise DesignError(f"sizing {path} has no switch_leg.{side}")
-        for key in ("model", "l_um", "finger_w_um", "nf", "instances"):
-            if key not in entry:
-                raise DesignError(f"sizing {path}: switch_leg.{side} has no {key}")
+    switch_sizes(sizing, f"sizing {path}")
     return sizing
 
 

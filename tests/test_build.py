@@ -64,7 +64,7 @@ def test_garbled_sizing_fails(tmp_path):
 def test_incomplete_sizing_names_the_key(tmp_path):
     sizing = json.loads(json.dumps(SIZING))
     del sizing["switch_leg"]["nfet"]["nf"]
-    with pytest.raises(DesignError, match="switch_leg.nfet has no nf"):
+    with pytest.raises(DesignError, match="switch_leg.nfet lacks or garbles 'nf'"):
         build.read_sizing(write_sizing(tmp_path, sizing))
 
 
