@@ -6,7 +6,7 @@ BUILD := build/$(KIT)
 DESIGN := designs/$(KIT).toml
 STAMP := build/.installed
 
-.PHONY: all install fit size build layout views test check-fit wire-corner benchmark signoff paper clean
+.PHONY: all install fit size sweep build layout views test check-fit check-rings wire-corner benchmark signoff paper clean
 
 all: build
 
@@ -25,6 +25,10 @@ fit: $(STAMP)
 # Size the stage from the committed fit
 size: $(STAMP)
 	$(PYTHON) -m bridgesizer size $(DESIGN) --out $(BUILD)/sizing.json
+
+# Switch width against predicted efficiency and path resistance
+sweep: $(STAMP)
+	$(PYTHON) -m bridgesizer sweep $(DESIGN) --out $(BUILD)/sweep.csv
 
 # Views and layout from the committed fit
 build: size

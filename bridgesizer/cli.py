@@ -16,6 +16,11 @@ def _size(args):
     return size.main(args)
 
 
+def _sweep(args):
+    from bridgesizer import sweep
+    return sweep.main(args)
+
+
 def _build(args):
     from bridgesizer import build
     return build.main(args)
@@ -48,6 +53,12 @@ def parser():
     verb.add_argument("--fit", help="device table (default data/KIT/device_fit.csv)")
     verb.add_argument("--out", help="sizing to write (default data/KIT/sizing.json)")
     verb.set_defaults(run=_size)
+
+    verb = verbs.add_parser("sweep", help="switch width against predicted efficiency and path resistance")
+    verb.add_argument("design")
+    verb.add_argument("--fit", help="device table (default data/KIT/device_fit.csv)")
+    verb.add_argument("--out", help="table to write (default build/KIT/sweep.csv)")
+    verb.set_defaults(run=_sweep)
 
     verb = verbs.add_parser("build", help="write schematics, netlists, benches and layout")
     verb.add_argument("design")

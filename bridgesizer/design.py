@@ -30,8 +30,6 @@ SCHEMA = {
         "max_c": (float, None),
     },
     "switch": {
-        "device_budget_ohm": (float, "positive"),
-        "wired_target_ohm": (float, "positive"),
         "l_um": (float, "positive"),
         "tap_distance_um": (float, "positive"),
         "ring_clearance_um": (float, "not negative"),
@@ -87,8 +85,6 @@ class Design:
     logic_v: float
     temp_min_c: float
     temp_max_c: float
-    device_budget_ohm: float
-    wired_target_ohm: float
     l_um: float
     tap_distance_um: float
     ring_clearance_um: float
@@ -201,8 +197,6 @@ def load_design(path):
         logic_v=values["rails.logic_v"],
         temp_min_c=values["temperature.min_c"],
         temp_max_c=values["temperature.max_c"],
-        device_budget_ohm=values["switch.device_budget_ohm"],
-        wired_target_ohm=values["switch.wired_target_ohm"],
         l_um=values["switch.l_um"],
         tap_distance_um=values["switch.tap_distance_um"],
         ring_clearance_um=values["switch.ring_clearance_um"],
@@ -229,13 +223,13 @@ def _consistent(design):
     if design.efficiency_target * 100 < limits.efficiency_min_pct:
         raise DesignError(f"{path}: output.efficiency_target_pct = {design.efficiency_target * 100:g} "
                           f"is below the limit {limits.efficiency_min_pct:g} of {limits.path}")
-    if design.wired_target_ohm > limits.path_res_max_ohm:
-        raise DesignError(f"{path}: switch.wired_target_ohm = {design.wired_target_ohm:g} exceeds "
-                          f"the limit {limits.path_res_max_ohm:g} ohm of {limits.path}")
-    if design.device_budget_ohm >= design.wired_target_ohm:
-        raise DesignError(f"{path}: switch.device_budget_ohm = {design.device_budget_ohm:g} leaves "
-                          f"nothing for the wiring under switch.wired_target_ohm = "
-                          f"{design.wired_target_ohm:g}")
+    policy = design.kit.policy
+    if policy.wired_target_ohm > limits.path_res_max_ohm:
+        raise DesignError(f"kit {design.kit.name}: the wired target of {policy.wired_target_ohm:g} ohm "
+                          f"exceeds the limit {limits.path_res_max_ohm:g} ohm of {limits.path}")
+    if policy.device_budget_ohm <= 0:
+        raise DesignError(f"kit {design.kit.name}: the wiring allowance of {policy.wiring_allowance_ohm:g} ohm "
+                          f"leaves nothing for the devices under {policy.wired_target_ohm:g} ohm")
 
     # Rails and fingers
     if design.logic_v >= design.pvdd_v:

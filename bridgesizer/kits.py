@@ -18,10 +18,27 @@ class Device:
 
 
 @dataclass(frozen=True)
+class DrawingPolicy:
+    """Drawing policy of the power switches on a kit"""
+
+    # Devices plus the extracted wiring, each resistor scaled by its layer's k
+    wired_target_ohm: float
+    # Wiring of one conducting path at the worst corner, held by the wire-corner run
+    wiring_allowance_ohm: float
+    # Cell area per um of switch width, for the sweep's area column
+    area_um2_per_um: float
+
+    @property
+    def device_budget_ohm(self):
+        return self.wired_target_ohm - self.wiring_allowance_ohm
+
+
+@dataclass(frozen=True)
 class Kit:
     name: str
     pdk: str
     devices: dict = field(default_factory=dict)
+    policy: DrawingPolicy = None
     pvdd: float = 3.3
 
     @property
@@ -60,6 +77,9 @@ SKY130 = Kit(
         "nfet_lv": Device("nfet_lv", "sky130_fd_pr__nfet_01v8", "n", 0.15, "thin"),
         "pfet_lv": Device("pfet_lv", "sky130_fd_pr__pfet_01v8", "p", 0.15, "thin"),
     },
+    # The area figure is switch_leg's 35,412 um2 (signoff's LVS area) over its 22,176 um of
+    # switch width at 28 um fingers, met4 and met5 combs and 20 um buses.
+    policy=DrawingPolicy(wired_target_ohm=1.40, wiring_allowance_ohm=0.35, area_um2_per_um=1.597),
 )
 
 KITS = {"sky130": SKY130}

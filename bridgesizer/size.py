@@ -4,7 +4,10 @@ import json
 import math
 import os
 import re
+from dataclasses import dataclass
 from pathlib import Path
+
+import numpy
 
 from bridgesizer import equations, fit, wiring
 from bridgesizer.design import load_design
@@ -149,11 +152,169 @@ def instance_counts(rho_n, rho_p, budget_ohm, finger_um, nf):
     return best[2], best[3]
 
 
+# Width against loss
+
+@dataclass(frozen=True)
+class Point:
+    """Predicted figures of one pair of switch widths."""
+
+    widths: dict
+    device_ohm: float
+    conduction_w: float
+    gate_w: float
+    drain_w: float
+    efficiency: float
+    tapers: tuple
+
+    @property
+    def total_um(self):
+        return sum(self.widths.values())
+
+    @property
+    def loss_w(self):
+        return self.conduction_w + self.gate_w + self.drain_w
+
+
+@dataclass(frozen=True)
+class LossModel:
+    """Loss of the bridge against switch width, each term at its worst locked corner.
+
+    The conduction loss runs through the devices and the kit's wiring allowance. The
+    gate charge of the switches and their tapers and the drain capacitance of both
+    switches are charged from PVDD once per carrier period in each leg."""
+
+    power_w: float
+    irms_a: float
+    pvdd_v: float
+    carrier_hz: float
+    cin1_f: float
+    wiring_ohm: float
+    rho: dict
+    qg_c_per_um: dict
+    cg_f_per_um: dict
+    cd_f_per_um: dict
+
+    @property
+    def worst_rho(self):
+        return {kind: max(figures.values()) for kind, figures in self.rho.items()}
+
+    def widths(self, total_um):
+        """nfet and pfet widths of a total, in the ratio of least total width."""
+        rho = self.worst_rho
+        ratio = equations.width_ratio(rho["nfet"], rho["pfet"])
+        return {"nfet": total_um * ratio / (1 + ratio), "pfet": total_um / (1 + ratio)}
+
+    def device_ohm(self, widths, corner=None):
+        """Devices of one conducting path, at a corner or with each device at its worst."""
+        rho = self.worst_rho if corner is None else {kind: self.rho[kind][corner] for kind in self.rho}
+        return rho["nfet"] / widths["nfet"] + rho["pfet"] / widths["pfet"]
+
+    def conduction_w(self, widths, corner=None, wired=True):
+        ohms = self.device_ohm(widths, corner) + (self.wiring_ohm if wired else 0.0)
+        return equations.conduction_loss(self.irms_a, ohms)
+
+    def at(self, widths):
+        loads = [self.cg_f_per_um["pfet"] * widths["pfet"], self.cg_f_per_um["nfet"] * widths["nfet"]]
+        high, low = equations.matched_tapers(loads, self.cin1_f, TAPER_PARITY)
+        charge = LEGS * sum(self.qg_c_per_um[kind] * widths[kind] * (1 + 1 / (taper.factor - 1))
+                            for kind, taper in (("pfet", high), ("nfet", low)))
+        gate = equations.switching_loss(charge, self.pvdd_v, self.carrier_hz)
+        drain_c = LEGS * sum(self.cd_f_per_um[kind] * widths[kind] for kind in widths)
+        drain = equations.switching_loss(drain_c * self.pvdd_v, self.pvdd_v, self.carrier_hz)
+        conduction = self.conduction_w(widths)
+        return Point(dict(widths), self.device_ohm(widths), conduction, gate, drain,
+                     equations.efficiency(self.power_w, conduction + gate + drain), (high, low))
+
+    def at_total(self, total_um):
+        return self.at(self.widths(total_um))
+
+    def least_total_um(self):
+        """Narrowest total whose smaller taper load still exceeds the first stage's input."""
+        share = min(self.widths(1.0)[kind] * self.cg_f_per_um[kind] for kind in ("nfet", "pfet"))
+        return 2 * self.cin1_f / share
+
+
+def loss_model(design, table, corners):
+    def worst_per_um(column, scale):
+        return {kind: worst(corner_figures(table, role, corners, column))[1] * scale
+                for kind, role in SWITCH_ROLES.items()}
+
+    return LossModel(
+        power_w=design.power_w,
+        irms_a=equations.irms(design.power_w, design.load_ohm),
+        pvdd_v=design.pvdd_v,
+        carrier_hz=design.carrier_hz,
+        cin1_f=design.cin1_f,
+        wiring_ohm=design.kit.policy.wiring_allowance_ohm,
+        rho={kind: corner_figures(table, role, corners, "rw_ohm_um") for kind, role in SWITCH_ROLES.items()},
+        qg_c_per_um=worst_per_um("qg_fc_per_um", 1e-15),
+        cg_f_per_um=worst_per_um("cg_ff_per_um", 1e-15),
+        cd_f_per_um=worst_per_um("cd_ff_per_um", 1e-15),
+    )
+
+
+SWEEP_POINTS = 400
+SWEEP_SPAN = 100
+BISECTIONS = 60
+
+
+def _crossing(model, target, inside, outside):
+    """Total width where the efficiency crosses target, between a width that meets it and one that does not."""
+    for _ in range(BISECTIONS):
+        middle = math.sqrt(inside * outside)
+        if model.at_total(middle).efficiency >= target:
+            inside = middle
+        else:
+            outside = middle
+    return inside
+
+
+def efficiency_range(model, target, reference_um):
+    """(lowest, highest, best) total width for the efficiency target, over a span around reference_um.
+
+    lowest or highest is None where the target still holds at that end of the span,
+    and both are None where no width meets it. best is the Point of highest efficiency."""
+    low = max(reference_um / SWEEP_SPAN, model.least_total_um())
+    high = reference_um * SWEEP_SPAN
+    grid = numpy.geomspace(low, high, SWEEP_POINTS)
+    points = [model.at_total(total) for total in grid]
+    peak = max(range(len(points)), key=lambda index: points[index].efficiency)
+    best = points[peak]
+    if best.efficiency < target:
+        return None, None, best
+
+    below = [index for index in range(peak) if points[index].efficiency < target]
+    above = [index for index in range(peak + 1, len(points)) if points[index].efficiency < target]
+    lowest = _crossing(model, target, grid[below[-1] + 1], grid[below[-1]]) if below else None
+    highest = _crossing(model, target, grid[above[0] - 1], grid[above[0]]) if above else None
+    return lowest, highest, best
+
+
+def choose_width(path_um, efficiency_low_um, efficiency_high_um, best, target, describe):
+    """Smallest total width that meets the path row and the efficiency row, and the row that binds.
+
+    efficiency_low_um or efficiency_high_um is None where the range is open at that end."""
+    if best.efficiency < target:
+        raise DesignError(
+            f"{describe['path']}, but the efficiency row ({describe['efficiency']}) is met at no width: "
+            f"the best predicted efficiency is {best.efficiency * 100:.1f}% at {best.total_um / 1e3:.2f} mm")
+    low = efficiency_low_um or 0.0
+    if efficiency_high_um is not None and path_um > efficiency_high_um:
+        raise DesignError(
+            f"{describe['path']}, but the efficiency row ({describe['efficiency']}) holds only from "
+            f"{low / 1e3:.2f} to {efficiency_high_um / 1e3:.2f} mm; the best predicted efficiency is "
+            f"{best.efficiency * 100:.1f}% at {best.total_um / 1e3:.2f} mm")
+    if path_um >= low:
+        return path_um, "path"
+    return low, "efficiency"
+
+
 # Sizing
 
 def size(design, table, factors, model_limits_um):
     limits = design.limits
     corners = limits.corners
+    policy = design.kit.policy
     for role in SWITCH_ROLES.values():
         check_drive(table, role, design.pvdd_v)
 
@@ -164,10 +325,23 @@ def size(design, table, factors, model_limits_um):
     loss_target = equations.ic_power_budget(design.power_w, design.efficiency_target)
 
     # Pick the worst R*W of each switch
-    rho = {kind: corner_figures(table, role, corners, "rw_ohm_um") for kind, role in SWITCH_ROLES.items()}
+    model = loss_model(design, table, corners)
+    rho = model.rho
     worst_rho = {kind: worst(figures) for kind, figures in rho.items()}
     rho_n, rho_p = worst_rho["nfet"][1], worst_rho["pfet"][1]
-    ideal_n, ideal_p = equations.split_widths(rho_n, rho_p, design.device_budget_ohm)
+
+    # Find the least width of each row
+    ideal_n, ideal_p = equations.split_widths(rho_n, rho_p, policy.device_budget_ohm)
+    path_um = ideal_n + ideal_p
+    low_um, high_um, best = efficiency_range(model, design.efficiency_target, path_um)
+    describe = {
+        "path": f"the path row needs at least {path_um / 1e3:.2f} mm of switch width per leg "
+                f"({policy.device_budget_ohm:g} ohm of devices at the worst corner)",
+        "efficiency": f"{design.efficiency_target * 100:g}% at {design.power_w * 1e3:g} mW "
+                      f"into {design.load_ohm:g} ohm",
+    }
+    chosen_um, binds = choose_width(path_um, low_um, high_um, best, design.efficiency_target, describe)
+    budget_ohm = policy.device_budget_ohm if binds == "path" else model.device_ohm(model.widths(chosen_um))
 
     # Choose the finger width
     cg = {kind: worst(corner_figures(table, role, corners, "cg_ff_per_um")) for kind, role in SWITCH_ROLES.items()}
@@ -180,9 +354,18 @@ def size(design, table, factors, model_limits_um):
     finger_um, reason = choose_finger(bounds)
 
     # Count the instances
-    count_n, count_p = instance_counts(rho_n, rho_p, design.device_budget_ohm, finger_um, design.nf)
+    count_n, count_p = instance_counts(rho_n, rho_p, budget_ohm, finger_um, design.nf)
     counts = {"nfet": count_n, "pfet": count_p}
     width = {kind: counts[kind] * design.nf * finger_um for kind in counts}
+    ideal = model.widths(chosen_um)
+
+    # Hold the whole instances to the efficiency target
+    point = model.at(width)
+    if point.efficiency < design.efficiency_target:
+        raise DesignError(f"whole instances give {point.total_um / 1e3:.2f} mm of switch width and a predicted "
+                          f"efficiency of {point.efficiency * 100:.2f}%, under the target "
+                          f"{design.efficiency_target * 100:g}%; the efficiency row holds only up to "
+                          f"{(high_um or 0) / 1e3:.2f} mm")
 
     leg = {}
     for kind in ("pfet", "nfet"):
@@ -195,24 +378,17 @@ def size(design, table, factors, model_limits_um):
             "instances": counts[kind],
             "fingers": counts[kind] * design.nf,
             "w_total_um": round(width[kind], 6),
-            "w_ideal_um": round(ideal_n if kind == "nfet" else ideal_p, 1),
+            "w_ideal_um": round(ideal[kind], 1),
             "rw_worst_ohm_um": worst_rho[kind][1],
             "rw_worst_corner": worst_rho[kind][0],
         }
 
     # Predict each locked corner
-    allowance = design.wired_target_ohm - design.device_budget_ohm
+    allowance = policy.wiring_allowance_ohm
     high = {name: rho["pfet"][name] / width["pfet"] for name in rho["pfet"]}
     low = {name: rho["nfet"][name] / width["nfet"] for name in rho["nfet"]}
     path = {name: high[name] + low[name] for name in high}
-    # The extraction uses typical sheet resistance, so the layout's share of the
-    # allowance there is the allowance over the largest metal k, split evenly.
-    metal_k = max(factors[layer].k for layer in wiring.METALS)
-    extracted = allowance / metal_k
     predicted = {
-        "path_res_extracted_ohm": _rounded({name: value + extracted for name, value in path.items()}),
-        "ron_high_extracted_ohm": _rounded({name: value + extracted / 2 for name, value in high.items()}),
-        "ron_low_extracted_ohm": _rounded({name: value + extracted / 2 for name, value in low.items()}),
         "ron_high_ohm": _rounded(high),
         "ron_low_ohm": _rounded(low),
         "path_res_ohm": _rounded(path),
@@ -220,8 +396,7 @@ def size(design, table, factors, model_limits_um):
     }
 
     # Size the tapers
-    loads = {"high": cg["pfet"][1] * 1e-15 * width["pfet"], "low": cg["nfet"][1] * 1e-15 * width["nfet"]}
-    high_taper, low_taper = equations.matched_tapers([loads["high"], loads["low"]], design.cin1_f, TAPER_PARITY)
+    high_taper, low_taper = point.tapers
     tapers = {"parity": TAPER_PARITY, "parity_reason": TAPER_PARITY_REASON,
               "cin1_ff": round(design.cin1_f * 1e15, 6)}
     for side, item, kind in (("high", high_taper, "pfet"), ("low", low_taper, "nfet")):
@@ -235,33 +410,26 @@ def size(design, table, factors, model_limits_um):
             "stages_alone": equations.nearest_stages(item.cload_f, item.cin1_f),
         }
 
-    # Estimate the losses
-    qg = {kind: worst(corner_figures(table, role, corners, "qg_fc_per_um"))[1] * 1e-15
-          for kind, role in SWITCH_ROLES.items()}
-    gate_charge = LEGS * sum(
-        qg[kind] * width[kind] * (1 + 1 / (taper.factor - 1))
-        for kind, taper in (("pfet", high_taper), ("nfet", low_taper)))
-    switching = equations.switching_loss(gate_charge, design.pvdd_v, design.carrier_hz)
-    worst_path = max(path.values())
-    conduction = {
-        "devices": equations.conduction_loss(irms, worst_path),
-        "wired": equations.conduction_loss(irms, worst_path + allowance),
-        "limit": equations.conduction_loss(irms, limits.path_res_max_ohm),
-    }
-    efficiency = equations.efficiency(design.power_w, conduction["wired"] + switching)
-
     filter_ = equations.butterworth(design.load_ohm, design.filter_fc_hz)
     return {
         "kit": design.kit.name,
         "switch_leg": leg,
+        "width": {
+            "binds": binds,
+            "path_least_um": round(path_um, 1),
+            "efficiency_low_um": None if low_um is None else round(low_um, 1),
+            "efficiency_high_um": None if high_um is None else round(high_um, 1),
+            "efficiency_best_pct": round(best.efficiency * 100, 3),
+            "efficiency_best_um": round(best.total_um, 1),
+            "chosen_um": round(chosen_um, 1),
+            "device_budget_ohm": round(budget_ohm, 6),
+            "drawn_um": round(point.total_um, 1),
+        },
         "predicted": predicted,
         "wiring_allowance": {
             "ohm": round(allowance, 6),
-            "extracted_ohm": round(extracted, 6),
-            "basis": "path_res_wired_ohm adds switch.wired_target_ohm less switch.device_budget_ohm "
-                     "at every corner, the share of the path left to the extracted wiring scaled "
-                     "by each layer's k; the *_extracted_ohm figures add that share divided by the "
-                     "largest metal k, the wiring at typical sheet resistance, half to each side",
+            "basis": "path_res_wired_ohm adds the kit's wiring allowance at every corner: the share of "
+                     "the wired target left to the extracted wiring, each resistor scaled by its layer's k",
         },
         "finger": {
             "width_um": finger_um,
@@ -278,11 +446,12 @@ def size(design, table, factors, model_limits_um):
             "sine_limit_mw": round(sine_limit * 1e3, 3),
             "loss_budget_limit_mw": round(loss_limit * 1e3, 3),
             "loss_budget_target_mw": round(loss_target * 1e3, 3),
-            "conduction_devices_mw": round(conduction["devices"] * 1e3, 4),
-            "conduction_wired_mw": round(conduction["wired"] * 1e3, 4),
-            "conduction_at_limit_mw": round(conduction["limit"] * 1e3, 4),
-            "switching_mw": round(switching * 1e3, 4),
-            "efficiency_pct": round(efficiency * 100, 3),
+            "conduction_devices_mw": round(model.conduction_w(width, wired=False) * 1e3, 4),
+            "conduction_wired_mw": round(point.conduction_w * 1e3, 4),
+            "conduction_at_limit_mw": round(equations.conduction_loss(irms, limits.path_res_max_ohm) * 1e3, 4),
+            "switching_mw": round(point.gate_w * 1e3, 4),
+            "drain_mw": round(point.drain_w * 1e3, 4),
+            "efficiency_pct": round(point.efficiency * 100, 3),
         },
         "filter": {
             "l_leg_uh": round(filter_.l_leg_h * 1e6, 3),
@@ -311,6 +480,22 @@ def write_json(path, content):
     write_text(path, json.dumps(content, indent=2) + "\n")
 
 
+def _mm(value):
+    return "open" if value is None else f"{value / 1e3:.2f}"
+
+
+def width_lines(width):
+    """Rows that say which row binds the switch width."""
+    return [
+        ("path row, least width", _mm(width["path_least_um"]), "mm"),
+        ("efficiency row, widths", f"{_mm(width['efficiency_low_um'])} to {_mm(width['efficiency_high_um'])}", "mm"),
+        ("efficiency at best", f"{width['efficiency_best_pct']:.1f}% at {_mm(width['efficiency_best_um'])}", "mm"),
+        ("binding row", width["binds"], ""),
+        ("device budget", f"{width['device_budget_ohm']:.4f}", "ohm"),
+        ("switch width, drawn", _mm(width["drawn_um"]), "mm"),
+    ]
+
+
 def table_lines(sizing):
     leg, budgets, predicted = sizing["switch_leg"], sizing["budgets"], sizing["predicted"]
     finger, taper = sizing["finger"], sizing["taper"]
@@ -321,9 +506,11 @@ def table_lines(sizing):
         ("loss budget at the target", f"{budgets['loss_budget_target_mw']:.2f}", "mW"),
         ("conduction loss, devices", f"{budgets['conduction_devices_mw']:.2f}", "mW"),
         ("conduction loss, wired", f"{budgets['conduction_wired_mw']:.2f}", "mW"),
-        ("switching loss", f"{budgets['switching_mw']:.3f}", "mW"),
+        ("gate drive loss", f"{budgets['switching_mw']:.3f}", "mW"),
+        ("drain capacitance loss", f"{budgets['drain_mw']:.3f}", "mW"),
         ("predicted efficiency", f"{budgets['efficiency_pct']:.1f}", "%"),
     ]
+    rows += width_lines(sizing["width"])
     for kind in ("nfet", "pfet"):
         item = leg[kind]
         rows += [
@@ -352,24 +539,30 @@ def table_lines(sizing):
     return [f"{label:<{width}}  {value:>18}  {unit}".rstrip() for label, value, unit in rows]
 
 
-def main(args):
-    design = load_design(args.design)
+def load_inputs(design_path, fit_path=None, verb="size"):
+    """The design, the device table, the wiring factors and the model width limits."""
+    design = load_design(design_path)
     kit = design.kit
-    fit_path = Path(args.fit) if args.fit else Path("data") / kit.name / "device_fit.csv"
-    out_path = Path(args.out) if args.out else Path("data") / kit.name / "sizing.json"
-
-    print(f"size: design {design.path}, limits {design.limits.path}")
+    fit_path = Path(fit_path) if fit_path else Path("data") / kit.name / "device_fit.csv"
+    print(f"{verb}: design {design.path}, limits {design.limits.path}")
     table = fit.load_fit(fit_path)
-    print(f"size: device table {fit_path}")
+    print(f"{verb}: device table {fit_path}")
 
     typical = design.limits.corner("tt")
     hot = design.limits.corner_by_res("high")
     factors = wiring.kit_factors(kit, typical.temp_c, hot.temp_c)
-    print(f"size: wiring factors at {hot.name} ({hot.temp_c:g} C) against {typical.name} ({typical.temp_c:g} C)")
+    print(f"{verb}: wiring factors at {hot.name} ({hot.temp_c:g} C) against {typical.name} ({typical.temp_c:g} C)")
 
     model_file = kit.model_dir / "continuous" / "models_fet.spice"
     model_limits = {kind: model_width_limit(model_file, kit.devices[role].model, design.l_um)
                     for kind, role in SWITCH_ROLES.items()}
+    return design, table, factors, model_limits, fit_path
+
+
+def main(args):
+    design, table, factors, model_limits, fit_path = load_inputs(args.design, args.fit)
+    kit = design.kit
+    out_path = Path(args.out) if args.out else Path("data") / kit.name / "sizing.json"
 
     sizing = size(design, table, factors, model_limits)
     content = {
@@ -383,6 +576,7 @@ def main(args):
 
     for line in table_lines(sizing):
         print(line)
+    print(f"size: the {sizing['width']['binds']} row binds the switch width")
     write_json(out_path, content)
     print(f"size: wrote {out_path}")
     return 0

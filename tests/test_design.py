@@ -1,11 +1,13 @@
 """Design input"""
 
+import dataclasses
 import re
 import shutil
 from pathlib import Path
 
 import pytest
 
+from bridgesizer import kits
 from bridgesizer.design import load_design, load_limits
 from bridgesizer.errors import DesignError, KitError
 
@@ -139,16 +141,43 @@ def test_garbled_limits(tmp_path):
         load_limits(path)
 
 
-def test_wired_target_at_and_past_the_path_limit(tmp_path):
-    assert load_design(variant(tmp_path, {r"^wired_target_ohm = .*$": "wired_target_ohm = 1.5"}))
-    path = variant(tmp_path, {r"^wired_target_ohm = .*$": "wired_target_ohm = 1.51"})
-    with pytest.raises(DesignError, match=r"switch.wired_target_ohm = 1.51 exceeds the limit 1.5"):
+def with_policy(monkeypatch, **values):
+    kit = kits.KITS["sky130"]
+    monkeypatch.setitem(kits.KITS, "sky130", dataclasses.replace(kit, policy=dataclasses.replace(kit.policy, **values)))
+
+
+def test_kit_wired_target_at_and_past_the_path_limit(tmp_path, monkeypatch):
+    with_policy(monkeypatch, wired_target_ohm=1.5)
+    assert load_design(variant(tmp_path)).kit.policy.device_budget_ohm == pytest.approx(1.15)
+    with_policy(monkeypatch, wired_target_ohm=1.51)
+    with pytest.raises(DesignError, match=r"wired target of 1.51 ohm exceeds the limit 1.5"):
+        load_design(variant(tmp_path))
+
+
+def test_kit_wiring_allowance_must_leave_room_for_devices(tmp_path, monkeypatch):
+    with_policy(monkeypatch, wiring_allowance_ohm=1.40)
+    with pytest.raises(DesignError, match=r"wiring allowance of 1.4 ohm leaves nothing for the devices"):
+        load_design(variant(tmp_path))
+
+
+@pytest.mark.parametrize("key", ["device_budget_ohm", "wired_target_ohm"])
+def test_hand_set_resistance_is_refused(tmp_path, key):
+    print(f"design: a hand-set {key} is not an input")
+    path = variant(tmp_path, {r"^l_um = 0.5$": f"l_um = 0.5\n{key} = 1.05"})
+    with pytest.raises(DesignError, match=rf"unknown key switch.{key}"):
         load_design(path)
 
 
-def test_device_budget_must_leave_room_for_wiring(tmp_path):
-    path = variant(tmp_path, {r"^device_budget_ohm = .*$": "device_budget_ohm = 1.40"})
-    with pytest.raises(DesignError, match=r"switch.device_budget_ohm = 1.4 leaves nothing"):
+def test_missing_efficiency_target(tmp_path):
+    path = variant(tmp_path, {r"^efficiency_target_pct = .*\n": ""})
+    with pytest.raises(DesignError, match=r"missing key output.efficiency_target_pct"):
+        load_design(path)
+
+
+@pytest.mark.parametrize("value", ['"ninety-three"', "true", "nan", "100", "0"])
+def test_garbled_efficiency_target(tmp_path, value):
+    path = variant(tmp_path, {r"^efficiency_target_pct = .*$": f"efficiency_target_pct = {value}"})
+    with pytest.raises(DesignError, match=r"output.efficiency_target_pct"):
         load_design(path)
 
 

@@ -1,5 +1,6 @@
 """Switch, taper and budget sizing"""
 
+import csv
 import json
 import math
 import re
@@ -273,3 +274,156 @@ def test_low_side_quarter_patch_cuts_the_nfet_fingers(tmp_path, table, factors):
     faulty = patched.size(load_design(DESIGN), table, factors, MODELS)["switch_leg"]
     assert faulty["nfet"]["fingers"] * 4 == clean["nfet"]["fingers"]
     assert faulty["pfet"] == clean["pfet"]
+
+
+# Width from the specification's inputs
+
+REPO = Path(__file__).parents[1]
+
+
+def test_specification_inputs_give_the_committed_sizes(factors):
+    committed = json.loads((REPO / "data" / "sky130" / "sizing.json").read_text())
+    table = fit.load_fit(REPO / "data" / "sky130" / "device_fit.csv")
+    sizing = size.size(load_design(REPO / "designs" / "sky130.toml"), table, factors, MODELS)
+    print(f"sizing: {sizing['width']['binds']} row binds at {sizing['width']['drawn_um']} um")
+    for kind in ("nfet", "pfet"):
+        for key in ("instances", "nf", "finger_w_um", "w_total_um"):
+            assert sizing["switch_leg"][kind][key] == committed["switch_leg"][kind][key]
+    assert sizing["width"]["binds"] == "path"
+    assert sizing["width"]["device_budget_ohm"] == pytest.approx(1.05)
+    assert sizing["budgets"]["efficiency_pct"] >= 93
+
+
+def test_heavier_load_widens_the_switches(tmp_path, table, factors):
+    design = design_with(tmp_path, power_mw=200, load_ohm=16)
+    sizing = size.size(design, table, factors, MODELS)
+    plain = size.size(load_design(DESIGN), table, factors, MODELS)
+    width, budgets = sizing["width"], sizing["budgets"]
+    print(f"16 ohm, 200 mW: {width['binds']} binds, {width['drawn_um']} um, {budgets['efficiency_pct']}%")
+    assert width["binds"] == "efficiency"
+    assert width["drawn_um"] > plain["width"]["drawn_um"] * 1.2
+    assert width["device_budget_ohm"] < 1.05
+    assert 93 <= budgets["efficiency_pct"] < 93.5
+
+    # The efficiency row's low edge meets 93% and a width just under it does not
+    model = size.loss_model(design, table, design.limits.corners)
+    assert model.at_total(width["chosen_um"]).efficiency == pytest.approx(0.93, abs=1e-6)
+    assert model.at_total(width["chosen_um"] * 0.99).efficiency < 0.93
+
+
+def test_low_power_stops_naming_both_rows(tmp_path, table, factors):
+    design = design_with(tmp_path, power_mw=1, efficiency_target_pct=80)
+    with pytest.raises(DesignError) as error:
+        size.size(design, table, factors, MODELS)
+    text = str(error.value)
+    print(f"1 mW into 32 ohm: {text}")
+    assert "the path row needs at least 21.49 mm" in text
+    assert "the efficiency row (80% at 1 mW into 32 ohm) holds only from" in text
+    assert re.search(r"best predicted efficiency is 8\d\.\d% at \d+\.\d\d mm", text)
+
+
+def test_low_power_writes_no_sizing(tmp_path, capsys):
+    design = tmp_path / "design.toml"
+    design.write_text(re.sub(r"^power_mw = .*$", "power_mw = 1", DESIGN.read_text(), flags=re.M)
+                      .replace("efficiency_target_pct = 93", "efficiency_target_pct = 80"))
+    (tmp_path / "design_limits_sky130.toml").write_text((CASES / "design_limits_sky130.toml").read_text())
+    out = tmp_path / "sizing.json"
+    assert cli(["size", str(design), "--fit", str(SAMPLE), "--out", str(out)]) == 2
+    assert "the path row needs" in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_unreachable_efficiency_names_the_best(tmp_path, table, factors):
+    design = design_with(tmp_path, power_mw=1, efficiency_target_pct=99)
+    with pytest.raises(DesignError, match=r"efficiency row \(99% .*\) is met at no width: the best predicted"):
+        size.size(design, table, factors, MODELS)
+
+
+BEST = size.Point({"nfet": 3000.0, "pfet": 5000.0}, 1.0, 0.0, 0.0, 0.0, 0.95, ())
+DESCRIBE = {"path": "the path row needs at least X", "efficiency": "Y"}
+
+
+@pytest.mark.parametrize("path_um, low_um, high_um, chosen, binds", [
+    (20000.0, 12000.0, 400000.0, 20000.0, "path"),
+    (12000.0, 20000.0, 400000.0, 20000.0, "efficiency"),
+    (20000.0, None, None, 20000.0, "path"),
+    (20000.0, 20000.0, 20000.0, 20000.0, "path"),
+])
+def test_choose_width_picks_the_binding_row(path_um, low_um, high_um, chosen, binds):
+    assert size.choose_width(path_um, low_um, high_um, BEST, 0.93, DESCRIBE) == (chosen, binds)
+
+
+def test_choose_width_just_past_the_efficiency_range():
+    with pytest.raises(DesignError, match=r"holds only from 12.00 to 20.00 mm"):
+        size.choose_width(20000.1, 12000.0, 20000.0, BEST, 0.93, DESCRIBE)
+
+
+def test_device_figures_at_a_corner_and_at_the_worst(table):
+    model = size.loss_model(load_design(DESIGN), table, load_design(DESIGN).limits.corners)
+    widths = {"nfet": 8064.0, "pfet": 14112.0}
+    assert model.device_ohm(widths, "tt") == pytest.approx(2156 / 8064 + 6882 / 14112, rel=1e-3)
+    assert model.device_ohm(widths) == pytest.approx(3021 / 8064 + 9072 / 14112, rel=1e-3)
+    share = model.widths(1000.0)
+    assert share["nfet"] / share["pfet"] == pytest.approx(math.sqrt(3021 / 9072), rel=1e-3)
+
+
+def test_predicted_conduction_against_the_schematic_ron(tmp_path, factors):
+    """Irms^2 times the ron bench's schematic path at tt, from ngspice, against the sweep's loss."""
+    from bridgesizer import spice, wirecorner
+
+    table = fit.load_fit(REPO / "data" / "sky130" / "device_fit.csv")
+    design = load_design(REPO / "designs" / "sky130.toml")
+    leg = json.loads((REPO / "data" / "sky130" / "sizing.json").read_text())["switch_leg"]
+    widths = {kind: leg[kind]["w_total_um"] for kind in ("nfet", "pfet")}
+    model = size.loss_model(design, table, design.limits.corners)
+    predicted = model.conduction_w(widths, "tt", wired=False)
+
+    # Run the ron bench on the schematic netlist at tt
+    kit = get_kit("sky130")
+    corner = {"name": "tt", "process": "tt", "vdd": 1.8, "temp": 27, "params": {"pvdd": 3.3}}
+    deck = REPO / "benches" / "sky130" / "ron.sp"
+    body = wirecorner.deck_body(deck.read_text(), ["switch_leg"], deck)
+    text = wirecorner.corner_deck("* ron bench, schematic", kit, corner,
+                                  REPO / "cells" / "sky130" / "switch_leg.spice", body, "klu")
+    print("size: ron bench on the schematic netlist at tt")
+    paths = spice.run(text, tmp_path, "ron_tt", ("path_res_ohm",))["path_res_ohm"]
+    simulated = equations.irms(design.power_w, design.load_ohm) ** 2 * max(paths)
+    print(f"size: conduction {predicted * 1e3:.4f} mW predicted, {simulated * 1e3:.4f} mW from ngspice")
+    assert predicted == pytest.approx(simulated, rel=0.03)
+
+
+# The sweep
+
+def test_sweep_marks_the_design_point(tmp_path, capsys):
+    out = tmp_path / "sweep.csv"
+    assert cli(["sweep", str(DESIGN), "--fit", str(SAMPLE), "--out", str(out)]) == 0
+    printed = capsys.readouterr().out
+    assert "design" in printed and "path row least" in printed
+    lines = out.read_text().splitlines()
+    assert lines[0].startswith("# generated by `bridgesizer sweep ")
+    rows = list(csv.DictReader(lines[1:]))
+    marked = [row for row in rows if row["mark"] == "design"]
+    assert len(marked) == 1 and float(marked[0]["total_mm"]) == pytest.approx(22.176)
+    assert float(marked[0]["area_mm2"]) == pytest.approx(22176 * 1.597 / 1e6, abs=1e-4)
+    totals = [float(row["total_mm"]) for row in rows]
+    assert totals == sorted(totals) and len(rows) >= 25
+
+
+def test_sweep_without_a_design_point(tmp_path, capsys):
+    design = tmp_path / "design.toml"
+    design.write_text(re.sub(r"^power_mw = .*$", "power_mw = 1", DESIGN.read_text(), flags=re.M)
+                      .replace("efficiency_target_pct = 93", "efficiency_target_pct = 80"))
+    (tmp_path / "design_limits_sky130.toml").write_text((CASES / "design_limits_sky130.toml").read_text())
+    out = tmp_path / "sweep.csv"
+    assert cli(["sweep", str(design), "--fit", str(SAMPLE), "--out", str(out)]) == 0
+    printed = capsys.readouterr().out
+    assert "sweep: no design point: the path row needs" in printed
+    assert ",design" not in out.read_text()
+
+
+def test_sweep_of_a_garbled_design_fails(tmp_path, capsys):
+    design = tmp_path / "design.toml"
+    design.write_text(DESIGN.read_text().replace("efficiency_target_pct = 93", "efficiency_target_pct = \"high\""))
+    assert cli(["sweep", str(design), "--fit", str(SAMPLE), "--out", str(tmp_path / "s.csv")]) == 2
+    assert "output.efficiency_target_pct must be a number" in capsys.readouterr().err
+    assert not (tmp_path / "s.csv").exists()

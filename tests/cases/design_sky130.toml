@@ -19,8 +19,6 @@ min_c = -40
 max_c = 125
 
 [switch]
-device_budget_ohm = 1.05
-wired_target_ohm = 1.40
 l_um = 0.5
 tap_distance_um = 15
 # Gap from a finger's end to the tap diffusion of the ring around its instance
