@@ -1,13 +1,16 @@
 # Wire-corner path resistance
 
 import argparse
+import csv
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
+import time
 import tomllib
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -15,15 +18,24 @@ import numpy
 import scipy.sparse
 import scipy.sparse.linalg
 
-from bridgesizer import spice, wiring
+from bridgesizer import network, spice, wiring
 from bridgesizer.errors import BridgeError, DesignError, KitError, SimulationError
 from bridgesizer.kits import get_kit, require_tool
+from bridgesizer.network import spice_value
 
 EXTRACT_SCRIPT = Path(__file__).parent / "layout" / "extract_rc.tcl"
 SIGNOFF_NETLIST = "build/extracted/{cell}.spice"
+SIGNOFF_VALUES = "build/signoff/{name}/spec/values.csv"
 AGREEMENT = 0.03
 HEAVY_JOBS = 2
 MAGIC_TIMEOUT_S = None
+
+# Free nodes of Magic's networks join three resistors or more, so series merges alone
+# remove none. Star-mesh elimination up to 12 resistors a node leaves the fewest
+# resistors on switch_leg (622,312 down to about 46,000).
+LARGEST_STAR = 12
+REDUCTION_TOLERANCE = 1e-6
+UNREDUCED_TOLERANCE = 0.001
 
 # Layer of every resistance class in the extract section of the kit's Magic tech file.
 # A class that is missing here, or whose layer has no k, takes the largest k of all.
@@ -58,9 +70,6 @@ DEVICE_TYPES = {"ndiffres", "pdiffres", "mvndiffres", "mvpdiffres", "mrp1", "xhr
 
 _TECH_LINE = re.compile(r"^(\s*)(resist|contact)(\s+)(\S+)(\s+)(\S+)(.*)$")
 _NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
-_SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
-           "p": 1e-12, "f": 1e-15}
-_VALUE = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*$", re.I)
 
 
 @dataclass
@@ -146,16 +155,6 @@ def scale_tech(text, k_by_layer, source="tech file"):
 
 
 # Netlists
-
-def spice_value(text):
-    match = _VALUE.match(text)
-    if not match:
-        return None
-    value = float(match.group(1))
-    if match.group(2):
-        value *= _SUFFIX[match.group(2).lower()]
-    return value if math.isfinite(value) else None
-
 
 def read_netlist(path, cell):
     """Count the devices, resistors and capacitors of cell in an extracted netlist.
@@ -258,6 +257,29 @@ def check_scaling(typical, scaled, ports, k_values, slack=0.005):
     return first, ratios
 
 
+def check_reduction(expected, reduced, ports, tolerance=REDUCTION_TOLERANCE):
+    """Hold each port network of the reduced netlist to its resistance before reduction.
+
+    The reduction is exact at DC, so any difference beyond rounding is a fault of it."""
+    found = port_resistance(resistors(reduced), ports)
+    worst = 0.0
+    for port, value in expected.items():
+        if port not in found:
+            raise SimulationError(f"{reduced}: port {port} lost its resistor network in the reduction")
+        difference = (found[port] - value) / value
+        if not abs(difference) <= tolerance:
+            raise SimulationError(f"{reduced}: the network of {port} is {found[port]:.6g} ohm after the "
+                                  f"reduction against {value:.6g} ohm before it")
+        worst = max(worst, abs(difference))
+    return worst
+
+
+def reduce_extraction(netlist, largest_star=LARGEST_STAR):
+    """Write the reduced netlist next to the extracted one; returns the counts."""
+    netlist = Path(netlist)
+    return network.reduce_netlist(netlist, netlist.with_name(f"{netlist.stem}_reduced.spice"), largest_star)
+
+
 def set_ports(path, cell, ports):
     """Write the subcircuit line of cell with ports in the given order.
 
@@ -305,6 +327,19 @@ def extract(kit, gds, cell, ports, folder, tech=None, timeout_s=MAGIC_TIMEOUT_S)
         raise SimulationError(f"{gds}: Magic did not extract with {expected} (log {log})")
     set_ports(netlist, cell, ports)
     return netlist
+
+
+def magic_stages(log):
+    """CPU seconds of each stage of an extraction, from the lines extract_rc.tcl prints."""
+    stages = {}
+    last = None
+    text = Path(log).read_text(errors="replace") if Path(log).is_file() else ""
+    for name, seconds in re.findall(r"^extract_rc: (\w+) done at ([\d.]+) s$", text, re.M):
+        seconds = float(seconds)
+        if last is not None:
+            stages[name] = seconds - last
+        last = seconds
+    return stages
 
 
 # Decks
@@ -401,9 +436,9 @@ def judge(paths, limit):
 
 
 def agreement(own, reference, tolerance=AGREEMENT):
-    """Largest relative difference of own against reference, path by path."""
+    """Largest relative difference of own against reference, path by path, and whether it is within tolerance."""
     if len(own) != len(reference) or not own:
-        raise SimulationError(f"{len(own)} paths from the own extraction against {len(reference)} from signoff's")
+        raise SimulationError(f"cannot compare {len(own)} paths with {len(reference)}")
     differences = []
     for mine, theirs in zip(own, reference):
         if not (math.isfinite(mine) and math.isfinite(theirs)) or theirs <= 0:
@@ -411,6 +446,71 @@ def agreement(own, reference, tolerance=AGREEMENT):
         differences.append((mine - theirs) / theirs)
     worst = max(differences, key=abs)
     return worst, abs(worst) <= tolerance
+
+
+def worst_agreement(own, signoff_worst, tolerance=AGREEMENT):
+    """Agreement of the worst own path with signoff's worst path of the same corner."""
+    if not own:
+        raise SimulationError("no own path to compare with signoff's")
+    return agreement([max(own)], [signoff_worst], tolerance)
+
+
+# Signoff's figures
+
+def signoff_values_path(config, config_path):
+    name = config.get("name", Path(config_path).stem)
+    if "$" in name:
+        raise DesignError(f"{config_path}: the name {name!r} holds a variable, so signoff's folder can't be told")
+    return Path(SIGNOFF_VALUES.format(name=name))
+
+
+def signoff_value(path, row, where, layout=None, unit="ohm"):
+    """Signoff's figure of a spec row at one corner, from spec/values.csv of its last run.
+
+    The file must be newer than the layout, and must hold exactly one line for the row
+    and corner, measured on the extracted layout in unit. Signoff keeps the worst value
+    of each corner there."""
+    path = Path(path)
+    if not path.is_file():
+        raise DesignError(f"signoff's values {path} do not exist: run signoff run first")
+    if layout is not None and path.stat().st_mtime < Path(layout).stat().st_mtime:
+        raise DesignError(f"{path} is older than {layout}: run signoff run again")
+    try:
+        with open(path, newline="") as handle:
+            lines = list(csv.reader(handle))
+    except (OSError, UnicodeDecodeError, csv.Error) as error:
+        raise DesignError(f"cannot read signoff's values {path}: {error}") from None
+    columns = ["row", "where", "value", "unit", "netlist"]
+    if not lines or [word.strip() for word in lines[0]] != columns:
+        raise DesignError(f"{path}: the header is not {','.join(columns)}")
+
+    # find the one line of the row at the corner
+    found = []
+    for number, words in enumerate(lines[1:], 2):
+        if not words:
+            continue
+        if len(words) != len(columns):
+            raise DesignError(f"{path}, line {number}: cannot read {','.join(words)!r}")
+        entry = dict(zip(columns, (word.strip() for word in words)))
+        if entry["row"] == row and entry["where"] == where:
+            found.append((number, entry))
+    if not found:
+        raise DesignError(f"{path}: no line for {row} at {where}")
+    if len(found) > 1:
+        raise DesignError(f"{path}: {len(found)} lines for {row} at {where} (lines "
+                          f"{', '.join(str(number) for number, _ in found)})")
+    number, entry = found[0]
+
+    # check what it was measured on
+    if entry["netlist"] != "layout":
+        raise DesignError(f"{path}, line {number}: {row} at {where} was measured on the "
+                          f"{entry['netlist'] or 'unnamed'} netlist, not the extracted layout")
+    if entry["unit"] != unit:
+        raise DesignError(f"{path}, line {number}: {row} at {where} is in {entry['unit'] or 'no unit'!r}, not {unit}")
+    value = float(entry["value"]) if _NUMBER.match(entry["value"]) else math.nan
+    if not (math.isfinite(value) and value > 0):
+        raise DesignError(f"{path}, line {number}: {row} at {where} is {entry['value']!r}, not a positive number")
+    return value
 
 
 # Configuration
@@ -454,7 +554,41 @@ def need(row, key, source):
 
 # Command
 
-def run(config_path, corner_name, reference_corner, cell, run_dir):
+class Clock:
+    """Wall and CPU seconds of each phase, this process and its children together.
+
+    A child's CPU time counts once it has been waited for, so each phase ends after
+    its pools have shut down."""
+
+    def __init__(self):
+        self.phases = []
+        self.start = self.mark = self.now()
+
+    @staticmethod
+    def now():
+        own = resource.getrusage(resource.RUSAGE_SELF)
+        children = resource.getrusage(resource.RUSAGE_CHILDREN)
+        return time.monotonic(), own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+    def lap(self, name):
+        now = self.now()
+        wall, cpu = now[0] - self.mark[0], now[1] - self.mark[1]
+        self.phases.append((name, wall, cpu))
+        self.mark = now
+        print(f"  {name}: {wall:.1f} s wall, {cpu:.1f} s CPU")
+
+    def report(self):
+        now = self.now()
+        print(f"{'time':12s} {'wall s':>8s} {'CPU s':>8s}")
+        for name, wall, cpu in self.phases:
+            print(f"{name:12s} {wall:8.1f} {cpu:8.1f}")
+        wall, cpu = now[0] - self.start[0], now[1] - self.start[1]
+        print(f"{'total':12s} {wall:8.1f} {cpu:8.1f} ({cpu / 60:.2f} core-minutes)")
+
+
+def run(config_path, corner_name, reference_corner, cell, run_dir, signoff_values=None, signoff_netlist=None,
+        unreduced=False):
+    clock = Clock()
     config = read_config(config_path)
     kit = get_kit(config.get("kit", ""))
     library = config.get("library", {})
@@ -477,13 +611,21 @@ def run(config_path, corner_name, reference_corner, cell, run_dir):
 
     # check the inputs
     gds = Path(library.get("layout", "").format(cell=cell))
-    signoff_netlist = Path(SIGNOFF_NETLIST.format(cell=cell))
-    for path, what in ((gds, "layout"), (signoff_netlist, "signoff's extracted netlist"), (deck, "bench deck")):
+    inputs = [(gds, "layout"), (deck, "bench deck")]
+    if signoff_netlist:
+        signoff_netlist = Path(signoff_netlist)
+        inputs.append((signoff_netlist, "signoff's extracted netlist"))
+    for path, what in inputs:
         if not path.is_file():
             raise DesignError(f"{what} {path} does not exist")
-    if signoff_netlist.stat().st_mtime < gds.stat().st_mtime:
-        raise DesignError(f"{signoff_netlist} is older than {gds}: run signoff extract {config_path} {cell}")
-    read_netlist(signoff_netlist, cell)
+    if signoff_netlist:
+        if signoff_netlist.stat().st_mtime < gds.stat().st_mtime:
+            raise DesignError(f"{signoff_netlist} is older than {gds}: run signoff extract {config_path} {cell}")
+        read_netlist(signoff_netlist, cell)
+    else:
+        values = Path(signoff_values) if signoff_values else signoff_values_path(config, config_path)
+        signoff_ohms = signoff_value(values, spec["name"], reference_corner, gds)
+        print(f"signoff's {spec['name']} at {reference_corner}: {signoff_ohms:.6g} ohm, worst path ({values})")
     body = deck_body(deck.read_text(), cells, deck)
 
     # write the scaled technology
@@ -507,44 +649,95 @@ def run(config_path, corner_name, reference_corner, cell, run_dir):
         typical_job = pool.submit(extract, kit, gds, cell, ports, folder / "extract_typical")
         scaled_job = pool.submit(extract, kit, gds, cell, ports, folder / "extract_scaled", scaled_tech)
         typical_netlist, scaled_netlist = typical_job.result(), scaled_job.result()
-    counts = {name: read_netlist(path, cell) for name, path in
-              (("signoff", signoff_netlist), ("typical", typical_netlist), ("scaled", scaled_netlist))}
-    for name, netlist in counts.items():
-        print(f"  {name:8s} {netlist.devices} devices, {netlist.resistors} resistors, "
+    for name, path in (("typical", typical_netlist), ("scaled", scaled_netlist)):
+        stages = magic_stages(path.parent / "magic.log")
+        print(f"  {name} Magic CPU: " + (", ".join(f"{stage} {seconds:.1f} s" for stage, seconds in stages.items())
+                                           or "no stage times in its log"))
+    clock.lap("extraction")
+
+    # reduce both networks
+    print(f"reducing the networks (star-mesh up to {LARGEST_STAR} resistors a node)")
+    with ProcessPoolExecutor(HEAVY_JOBS) as pool:
+        jobs = {"typical": pool.submit(reduce_extraction, typical_netlist),
+                "scaled": pool.submit(reduce_extraction, scaled_netlist)}
+        reductions = {name: job.result() for name, job in jobs.items()}
+    for name, counts in reductions.items():
+        print(f"  {name:8s} {counts.before} resistors and {counts.nodes_before} nodes to {counts.after} and "
+              f"{counts.nodes_after} ({counts.dead_ends} dead ends, {counts.series} series, {counts.stars} stars, "
+              f"{counts.parallel} parallel merges, {counts.loops} loops)")
+    clock.lap("reduction")
+
+    # check the scaled networks and the reduction
+    netlists = [("typical", typical_netlist), ("scaled", scaled_netlist),
+                ("typical reduced", reductions["typical"].target), ("scaled reduced", reductions["scaled"].target)]
+    if signoff_netlist:
+        netlists.insert(0, ("signoff", signoff_netlist))
+    for name, path in netlists:
+        netlist = read_netlist(path, cell)
+        print(f"  {name:16s} {netlist.devices} devices, {netlist.resistors} resistors, "
               f"{netlist.capacitors} capacitors ({netlist.path})")
     typical_ohms, ratios = check_scaling(typical_netlist, scaled_netlist, ports, [row.k for row in rows])
     for port, ratio in ratios.items():
         print(f"  {port} network, port to devices: {typical_ohms[port]:.4g} ohm typical, {ratio:.3f} times scaled")
+    scaled_ohms = {port: typical_ohms[port] * ratios[port] for port in typical_ohms}
+    drift = max(check_reduction(typical_ohms, reductions["typical"].target, ports),
+                check_reduction(scaled_ohms, reductions["scaled"].target, ports))
+    print(f"  reduced networks, port to devices: largest change {drift:.1e} (allowed {REDUCTION_TOLERANCE:.0e})")
+    clock.lap("checks")
 
-    # simulate three decks
+    # simulate the reduced networks
     title = f"* {bench_name} bench, wire corner"
+    own_name, scaled_name = f"{reference_corner}_own", f"{corner_name}_scaled"
     decks = {
-        f"{reference_corner}_signoff": corner_deck(title, kit, reference, signoff_netlist, body, options),
-        f"{reference_corner}_own": corner_deck(title, kit, reference, typical_netlist, body, options),
-        f"{corner_name}_scaled": corner_deck(title, kit, corner, scaled_netlist, body, options),
+        own_name: corner_deck(title, kit, reference, reductions["typical"].target, body, options),
+        scaled_name: corner_deck(title, kit, corner, reductions["scaled"].target, body, options),
     }
+    if signoff_netlist:
+        decks[f"{reference_corner}_signoff"] = corner_deck(title, kit, reference, signoff_netlist, body, options)
+    if unreduced:
+        decks[f"{corner_name}_unreduced"] = corner_deck(title, kit, corner, scaled_netlist, body, options)
     print(f"running {len(decks)} ngspice decks in {folder}")
     with ThreadPoolExecutor(HEAVY_JOBS) as pool:
         jobs = {name: pool.submit(spice.run, text, folder, name, (figure,)) for name, text in decks.items()}
         results = {name: job.result() for name, job in jobs.items()}
+    for name, result in results.items():
+        print(f"  {name}: {result.seconds:.1f} s wall")
     paths = {name: _as_list(result[figure]) for name, result in results.items()}
+    clock.lap("ngspice")
 
     # compare the own extraction with signoff's
-    difference, agrees = agreement(paths[f"{reference_corner}_own"], paths[f"{reference_corner}_signoff"])
-    print(f"{reference_corner}, typical wiring: own extraction "
-          f"{_ohms(paths[f'{reference_corner}_own'])}, signoff's {_ohms(paths[f'{reference_corner}_signoff'])}, "
-          f"largest difference {difference * 100:+.2f}% (allowed {AGREEMENT * 100:.0f}%)")
+    if signoff_netlist:
+        signoff_paths = paths[f"{reference_corner}_signoff"]
+        difference, agrees = agreement(paths[own_name], signoff_paths)
+    else:
+        signoff_paths = [signoff_ohms]
+        difference, agrees = worst_agreement(paths[own_name], signoff_ohms)
+    print(f"{reference_corner}, typical wiring: own extraction {_ohms(paths[own_name])}, "
+          f"signoff's {_ohms(signoff_paths)}, largest difference {difference * 100:+.2f}% "
+          f"(allowed {AGREEMENT * 100:.0f}%)")
+
+    # compare the reduced network with the whole one
+    same = True
+    if unreduced:
+        unreduced_paths = paths[f"{corner_name}_unreduced"]
+        change, same = agreement(paths[scaled_name], unreduced_paths, UNREDUCED_TOLERANCE)
+        print(f"{corner_name}, wiring times k: reduced {_ohms(paths[scaled_name])}, whole {_ohms(unreduced_paths)}, "
+              f"largest difference {change * 100:+.4f}% (allowed {UNREDUCED_TOLERANCE * 100:.1f}%)")
 
     # judge the scaled run
-    scaled_paths = paths[f"{corner_name}_scaled"]
+    scaled_paths = paths[scaled_name]
     worst, margin, passed = judge(scaled_paths, limit)
     for number, value in enumerate(scaled_paths, 1):
         print(f"{corner_name}, wiring times k: path {number} {value:.4f} ohm")
     print(f"worst {worst:.4f} ohm, limit {limit:g} ohm, margin {margin:+.4f} ohm ({margin / limit * 100:+.1f}%)")
+    clock.report()
 
     if not agrees:
         print(f"FAIL: the own extraction differs from signoff's by {difference * 100:+.2f}%, "
               f"so the scaled figure does not stand for signoff's netlist")
+        return 1
+    if not same:
+        print(f"FAIL: the reduced network differs from the whole one by {change * 100:+.4f}%")
         return 1
     print("PASS" if passed else f"FAIL: {worst:.4f} ohm is above the limit of {limit:g} ohm")
     return 0 if passed else 1
@@ -563,12 +756,20 @@ def main(argv=None):
                                      description="path resistance with the extracted wiring scaled by k")
     parser.add_argument("--config", default="signoff/hbridge_sky130.toml")
     parser.add_argument("--corner", default="ss_hot")
-    parser.add_argument("--reference", default="tt", help="corner of the comparison with signoff's netlist")
+    parser.add_argument("--reference", default="tt", help="corner of the comparison with signoff's figure")
     parser.add_argument("--cell", help="cell to extract (default the configuration's only cell)")
     parser.add_argument("--run-dir", default="build/wirecorner")
+    parser.add_argument("--signoff-values",
+                        help="signoff's spec/values.csv (default that of the configuration's last signoff run)")
+    parser.add_argument("--signoff-netlist",
+                        help="simulate this netlist of signoff extract at the reference corner instead "
+                             f"(it writes {SIGNOFF_NETLIST.format(cell='CELL')})")
+    parser.add_argument("--unreduced", action="store_true",
+                        help="also simulate the whole scaled network and hold the reduced one to it")
     args = parser.parse_args(argv)
     try:
-        return run(args.config, args.corner, args.reference, args.cell, args.run_dir)
+        return run(args.config, args.corner, args.reference, args.cell, args.run_dir,
+                   args.signoff_values, args.signoff_netlist, args.unreduced)
     except BridgeError as error:
         print(f"FAIL: {error}", file=sys.stderr)
         return 2
