@@ -1,5 +1,6 @@
 """Views of the stage from a committed sizing"""
 
+import os
 import shutil
 from pathlib import Path
 
@@ -24,6 +25,11 @@ def read_sizing(path: Path) -> dict:
     return sizing
 
 
+def shown(path) -> str:
+    """A path as the generated files record it, relative so that no machine path is written."""
+    return Path(os.path.relpath(Path(path).absolute())).as_posix()
+
+
 def build(design_path: Path, sizing_path: Path, out_root: Path, views=VIEWS) -> Path:
     kit = read_kit_name(design_path)
     sizing = read_sizing(sizing_path)
@@ -46,8 +52,11 @@ def build(design_path: Path, sizing_path: Path, out_root: Path, views=VIEWS) -> 
         if "layout" in views:
             from bridgesizer.layout import switch_leg
 
-            print(f"build: layout of switch_leg ({kit})", flush=True)
-            switch_leg.build_switch_leg(sizing, staging / "gds", out_root / f"{kit}.work")
+            print(f"build: layout of switch_leg and its wiring ledger ({kit})", flush=True)
+            switch_leg.build_switch_leg(sizing, staging / "gds", out_root / f"{kit}.work",
+                                        source=str(sizing_path),
+                                        ledger_path=staging / "wiring" / "switch_leg.json",
+                                        generated_by=f"bridgesizer build {shown(design_path)}")
     except BaseException:
         shutil.rmtree(staging, ignore_errors=True)
         raise

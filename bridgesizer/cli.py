@@ -75,6 +75,8 @@ def parser():
     verb.add_argument("design")
     verb.add_argument("--report", default=None, help="signoff report.json to read")
     verb.add_argument("--sizing", default=None, help="sizing with the predictions (default data/KIT/sizing.json)")
+    verb.add_argument("--wiring", default=None,
+                      help="wiring ledger of switch_leg (default data/KIT/switch_leg_wiring.json)")
     verb.set_defaults(run=_compare)
     return top
 

@@ -15,12 +15,33 @@ from bridgesizer.errors import BridgeError, DesignError, KitError
 from bridgesizer.kits import get_kit
 
 MISS_PCT = 20.0
-COLUMNS = ("corner", "prediction", "figure", "predicted", "simulated", "difference_pct", "limit", "margin",
-           "unit", "netlist", "mark")
+COLUMNS = ("corner", "prediction", "basis", "figure", "predicted", "simulated", "difference_pct", "limit",
+           "margin", "unit", "netlist", "mark")
+
+# The extracted rows: the sizing's device prediction plus the drawn wiring of one side or the path
+DRAWN = {
+    "path_res_extracted_ohm": ("path_res_ohm", "path"),
+    "ron_high_extracted_ohm": ("ron_high_ohm", "high"),
+    "ron_low_extracted_ohm": ("ron_low_ohm", "low"),
+}
+BASIS = {
+    "path_res_extracted_ohm": "drawn wiring",
+    "ron_high_extracted_ohm": "drawn wiring",
+    "ron_low_extracted_ohm": "drawn wiring",
+    "path_res_ohm": "device fit",
+    "ron_high_ohm": "device fit",
+    "ron_low_ohm": "device fit",
+    "path_res_wired_ohm": "wiring allowance",
+}
+LEDGER_SWITCH_KEYS = ("instances", "nf", "finger_w_um", "l_um")
 
 
 class ReportError(BridgeError):
     """signoff's report is missing, garbled or lacks a figure."""
+
+
+class LedgerError(DesignError):
+    """The wiring ledger is missing, garbled or drawn for other switches."""
 
 
 # Each prediction's bench figure and the netlist it predicts. A prediction
@@ -64,6 +85,7 @@ class Row:
     low: float | None
     high: float | None
     netlist: str = ""
+    basis: str = ""
 
     @property
     def difference_pct(self):
@@ -137,6 +159,79 @@ def read_predictions(path):
     return predicted
 
 
+def _number(value):
+    return not isinstance(value, bool) and isinstance(value, (int, float)) and math.isfinite(value)
+
+
+def read_ledger(path, kit, sizing_path):
+    """The drawn wiring of each side and of the path, in ohms, from the ledger of the build step."""
+    path = Path(path)
+    hint = "; run `bridgesizer build` and copy build/KIT/wiring/switch_leg.json into place"
+    try:
+        ledger = read_json(path, "wiring ledger", hint)
+    except DesignError as error:
+        raise LedgerError(str(error)) from None
+    if not isinstance(ledger, dict) or ledger.get("cell") != "switch_leg":
+        raise LedgerError(f"wiring ledger {path} is garbled: it is not the ledger of switch_leg")
+    if ledger.get("kit") != kit:
+        raise LedgerError(f"wiring ledger {path} is of kit {ledger.get('kit')!r}, the design is {kit}")
+
+    # Hold every figure and every sum
+    elements = ledger.get("elements")
+    sides = ledger.get("sides")
+    if not isinstance(elements, list) or not elements or not isinstance(sides, dict):
+        raise LedgerError(f"wiring ledger {path} is garbled: no elements or no sides")
+    wiring = {}
+    for side in ("high", "low"):
+        entry = sides.get(side)
+        total = entry.get("ohm") if isinstance(entry, dict) else None
+        if not _number(total) or total < 0:
+            raise LedgerError(f"wiring ledger {path} is garbled: sides.{side}.ohm is {total!r}")
+        parts = [item.get("ohm") if isinstance(item, dict) else None
+                 for item in elements if not isinstance(item, dict) or item.get("side") == side]
+        if not parts or not all(_number(part) and part >= 0 for part in parts):
+            raise LedgerError(f"wiring ledger {path} is garbled: an element of the {side} side has no "
+                              "figure in ohms")
+        if not math.isclose(sum(parts), total, rel_tol=1e-4, abs_tol=1e-6):
+            raise LedgerError(f"wiring ledger {path} is garbled: the {side} side's elements add up to "
+                              f"{sum(parts):.6g} ohm, not its total {total:.6g}")
+        wiring[side] = float(total)
+    if any(not isinstance(item, dict) or item.get("side") not in ("high", "low") for item in elements):
+        raise LedgerError(f"wiring ledger {path} is garbled: an element names no side high or low")
+    path_ohm = ledger.get("path_ohm")
+    if not _number(path_ohm) or not math.isclose(path_ohm, wiring["high"] + wiring["low"],
+                                                  rel_tol=1e-4, abs_tol=1e-6):
+        raise LedgerError(f"wiring ledger {path} is garbled: path_ohm is {path_ohm!r}, not the sum of "
+                          "both sides")
+    wiring["path"] = float(path_ohm)
+
+    # The ledger must be of the switches that the sizing holds
+    sizing = read_json(sizing_path, "sizing")
+    drawn = ledger.get("switches")
+    sized = sizing.get("switch_leg") if isinstance(sizing, dict) else None
+    for device in ("pfet", "nfet"):
+        want = sized.get(device) if isinstance(sized, dict) else None
+        have = drawn.get(device) if isinstance(drawn, dict) else None
+        if not isinstance(want, dict) or not isinstance(have, dict):
+            raise LedgerError(f"wiring ledger {path} or sizing {sizing_path} has no switch_leg.{device}")
+        for key in LEDGER_SWITCH_KEYS:
+            if want.get(key) != have.get(key):
+                raise LedgerError(f"wiring ledger {path} was drawn with {device} {key} = {have.get(key)!r}, "
+                                  f"the sizing {sizing_path} holds {want.get(key)!r}; rebuild the layout")
+    return wiring
+
+
+def drawn_predictions(predicted, wiring, sizing_path):
+    """The extracted rows, each device prediction plus its drawn wiring, ahead of the sizing's own rows."""
+    rows = {}
+    for name, (device, part) in DRAWN.items():
+        if device not in predicted:
+            raise DesignError(f"sizing {sizing_path} has no predicted.{device} to add the drawn wiring to")
+        rows[name] = {corner: value + wiring[part] for corner, value in predicted[device].items()}
+    rows.update({name: values for name, values in predicted.items() if name not in DRAWN})
+    return rows
+
+
 def read_report(path):
     """signoff's report.json, checked for its spec section."""
     path = Path(path)
@@ -189,13 +284,21 @@ def simulated(report_path, bench, corner, names):
     return spice.parse(output, expect=names, deck=folder / "run.sp", log=log)
 
 
-def compare(design_path, report_path=None, sizing_path=None):
-    """The rows of the table, corner by corner."""
+def compare(design_path, report_path=None, sizing_path=None, wiring_path=None):
+    """The rows of the table, corner by corner, and the predictions of other netlists."""
     kit, limits_path = read_design(design_path)
     report_path = Path(report_path) if report_path else Path("build/signoff") / f"hbridge_{kit}" / "report.json"
     sizing_path = Path(sizing_path) if sizing_path else Path("data") / kit / "sizing.json"
+    wiring_path = Path(wiring_path) if wiring_path else Path("data") / kit / "switch_leg_wiring.json"
     limits = read_limits(limits_path)
     predicted = read_predictions(sizing_path)
+
+    # Signoff extracts at typical sheet values with no temperature coefficient,
+    # so the same drawn wiring is added at every corner
+    wiring = read_ledger(wiring_path, kit, sizing_path)
+    print(f"compare: drawn wiring from {wiring_path}: high side {wiring['high']:.4f}, low side "
+          f"{wiring['low']:.4f}, path {wiring['path']:.4f} ohm")
+    predicted = drawn_predictions(predicted, wiring, sizing_path)
     report = read_report(report_path)
 
     bench_of = {name: bench for bench, names in FIGURES.items() for name in names}
@@ -244,7 +347,7 @@ def compare(design_path, report_path=None, sizing_path=None):
         # name the netlist that signoff simulated at this corner
         for prediction, figure, expected, value, limit in found:
             rows.append(Row(corner, prediction, figure, expected, value, limit.get("unit") or _unit(figure),
-                            limit.get("min"), limit.get("max"), netlist))
+                            limit.get("min"), limit.get("max"), netlist, BASIS.get(prediction, "sizing")))
 
     # Put the rows of a specified figure first, each over every corner
     order = list(predicted)
@@ -262,6 +365,7 @@ def _cells(row):
     return {
         "corner": row.corner,
         "prediction": row.prediction,
+        "basis": row.basis,
         "figure": row.figure,
         "predicted": f"{row.predicted:.4g}",
         "simulated": f"{row.simulated:.6g}",
@@ -285,7 +389,8 @@ def format_table(rows):
 
 def _markdown(rows, command):
     lines = [f"Made by `{command}`. A row is marked MISS where the prediction lies more than "
-             f"{MISS_PCT:g}% from the simulation.", "",
+             f"{MISS_PCT:g}% from the simulation. The basis says what the prediction adds to the devices: "
+             "the wiring drawn in the layout, the kit's wiring allowance, or nothing (device fit).", "",
              "| " + " | ".join(COLUMNS) + " |", "|" + "---|" * len(COLUMNS)]
     for row in rows:
         cell = _cells(row)
@@ -309,7 +414,8 @@ def write_table(rows, out_dir, command="bridgesizer compare"):
 
 def main(args):
     kit, _ = read_design(args.design)
-    rows, elsewhere = compare(args.design, args.report, getattr(args, "sizing", None))
+    wiring_path = getattr(args, "wiring", None)
+    rows, elsewhere = compare(args.design, args.report, getattr(args, "sizing", None), wiring_path)
     print(format_table(rows))
     for name, netlist in elsewhere.items():
         print(f"compare: {name} predicts the {netlist} netlist, which this report does not hold")

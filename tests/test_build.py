@@ -90,3 +90,16 @@ def test_cli_reports_error_and_exit_code(tmp_path, capsys):
     path.write_text('kit = "nokit"\n')
     assert main(["build", str(path)]) == 2
     assert "nokit" in capsys.readouterr().err
+
+
+def test_layout_view_writes_the_wiring_ledger(tmp_path, design, monkeypatch):
+    print("build: the layout view and its ledger")
+    monkeypatch.chdir(tmp_path)
+    final = build.build(design.relative_to(tmp_path), write_sizing(tmp_path, SIZING).relative_to(tmp_path),
+                        tmp_path / "out", views=("layout",))
+    ledger = json.loads((final / "wiring" / "switch_leg.json").read_text())
+    print(f"build: {ledger['generated_by']}, path {ledger['path_ohm']} ohm")
+    assert ledger["generated_by"] == "bridgesizer build design.toml"
+    assert ledger["path_ohm"] > 0
+    assert (final / "gds" / "switch_leg.gds").is_file()
+    assert not (tmp_path / "out" / "sky130.staging").exists()

@@ -14,6 +14,7 @@ import klayout.db as db
 
 from bridgesizer.errors import BridgeError, DesignError, KitError
 from bridgesizer.kits import get_kit, require_tool
+from bridgesizer.layout import ledger
 
 CELL = "switch_leg"
 SIDES = {"pfet": "sky130_fd_pr__pfet_g5v0d10v5", "nfet": "sky130_fd_pr__nfet_g5v0d10v5"}
@@ -21,7 +22,7 @@ GRID = 5
 DEVICE_TCL = Path(__file__).with_name("sky130_devices.tcl")
 
 LAYERS = {
-    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "licon": (66, 44), "li": (67, 20),
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44), "li": (67, 20),
     "mcon": (67, 44), "nsdm": (93, 44), "met1": (68, 20), "via1": (68, 44),
     "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44),
     "met4": (71, 20), "via4": (71, 44), "met5": (72, 20), "hvi": (75, 20),
@@ -72,6 +73,7 @@ class Device:
     columns: list
     top_pads: db.Box
     bottom_pads: db.Box
+    contacts: list
 
 
 def read_side(sizing: dict, side: str, source: str) -> dict:
@@ -151,6 +153,35 @@ def shape_boxes(cell: db.Cell, layer: int) -> list:
     return [shape.bbox() for shape in cell.shapes(layer).each()]
 
 
+def column_contacts(cell: db.Cell, column: db.Box, diff: db.Box, index: dict) -> ledger.ColumnContacts:
+    """Contact cuts, local interconnect and diffusion gap of one source or drain column."""
+    def inside(layer):
+        return sorted((box for box in shape_boxes(cell, index[layer])
+                       if column.left <= box.center().x <= column.right
+                       and diff.bottom <= box.center().y <= diff.top), key=lambda box: box.center().y)
+
+    licon = inside("licon")
+    mcon = inside("mcon")
+    li = inside("li")
+    if not licon or not mcon or not li:
+        raise BridgeError(f"device cell {cell.name}: the column at x = {column.center().x} nm lacks "
+                          "licon, mcon or li")
+    hops = tuple(min(abs(cut.center().y - via.center().y) for via in mcon) for cut in licon)
+
+    # Measure the diffusion from the nearest gate edge to the licon cuts
+    edges = []
+    for gate in shape_boxes(cell, index["poly"]):
+        if gate.top < diff.top or gate.bottom > diff.bottom:
+            continue
+        if gate.right <= licon[0].left:
+            edges.append(licon[0].left - gate.right)
+        elif gate.left >= licon[0].right:
+            edges.append(gate.left - licon[0].right)
+    if not edges:
+        raise BridgeError(f"device cell {cell.name}: no gate beside the column at x = {column.center().x} nm")
+    return ledger.ColumnContacts(len(licon), len(mcon), li[0].width(), hops, min(edges))
+
+
 def analyse_device(layout: db.Layout, cell: db.Cell, nf: int, index: dict) -> Device:
     """Find columns, gate pads and ring of a generated device."""
     name = cell.name
@@ -184,7 +215,8 @@ def analyse_device(layout: db.Layout, cell: db.Cell, nf: int, index: dict) -> De
 
     if ring or db.Region(cell.shapes(index["tap"])).is_empty():
         raise BridgeError(f"device cell {name}: the guard ring is missing or carries metal")
-    return Device(cell, boundary, diff, columns, union(top_pads), union(bottom_pads))
+    contacts = [column_contacts(cell, column, diff, index) for column in columns]
+    return Device(cell, boundary, diff, columns, union(top_pads), union(bottom_pads), contacts)
 
 
 class Drawing:
@@ -194,6 +226,7 @@ class Drawing:
         self.layout = layout
         self.top = top
         self.index = {name: layout.layer(*pair) for name, pair in LAYERS.items()}
+        self.wiring = ledger.DrawnWiring()
 
     def box(self, layer: str, x0, y0, x1, y1):
         self.top.shapes(self.index[layer]).insert(db.Box(int(x0), int(y0), int(x1), int(y1)))
@@ -222,6 +255,7 @@ class Drawing:
         pin_layer = self.layout.layer(*PIN_LAYERS[layer])
         self.top.shapes(label_layer).insert(db.Text(text, db.Trans(centre.x, centre.y)))
         self.top.shapes(pin_layer).insert(box)
+        self.wiring.pins[text] = (box.left, box.bottom, box.right, box.top)
 
 
 def split_bands(bottom: int, top: int, rules: Rules) -> list:
@@ -238,7 +272,7 @@ def split_bands(bottom: int, top: int, rules: Rules) -> list:
     return bands
 
 
-def draw_array(drawing: Drawing, device: Device, instances: int, columns: int, origin: tuple,
+def draw_array(drawing: Drawing, side: str, device: Device, instances: int, columns: int, origin: tuple,
                rules: Rules) -> dict:
     """Place one side's instances and strap fingers, rings and gates up to met3."""
     pitch_x = device.boundary.width()
@@ -273,10 +307,16 @@ def draw_array(drawing: Drawing, device: Device, instances: int, columns: int, o
                 y1 = column.top + dy
                 drawing.box("met1", xc - half, y0, xc + half, y1)
                 drawing.box("met2", xc - half, y0, xc + half, y1)
-                drawing.cuts("via1", xc - half, y0 + 85, xc + half, y1 - 85)
+                via1 = drawing.cuts("via1", xc - half, y0 + 85, xc + half, y1 - 85)
+                via2 = []
                 for b0, b1, band_kind in bands:
                     if band_kind == kind:
-                        drawing.cuts("via2", xc - 100, max(b0, y0 + 85) + 100, xc + 100, min(b1, y1 - 85) - 100)
+                        cuts = drawing.cuts("via2", xc - 100, max(b0, y0 + 85) + 100, xc + 100,
+                                            min(b1, y1 - 85) - 100)
+                        via2.append((b0, b1, cuts))
+                fingers = 1 if number in (0, len(device.columns) - 1) else 2
+                drawing.wiring.columns.append(ledger.Column(side, kind, fingers, y0, y1, rules.column_w, via1,
+                                                            tuple(via2), device.contacts[number]))
 
         # Tie each guard ring side to the source straps
         for k in range(count + 1):
@@ -294,6 +334,8 @@ def draw_array(drawing: Drawing, device: Device, instances: int, columns: int, o
         strap_x1 = row_x1 + 250
         for b0, b1, band_kind in bands:
             drawing.box("met3", strap_x0, b0, strap_x1, b1)
+            drawing.wiring.bands.append(ledger.Band(side, band_kind, row, strap_x0, strap_x1, b0, b1,
+                                                    (row_x0, row_x1), count))
 
         # Join gate pads at both finger ends
         for pads, upper in ((device.top_pads, True), (device.bottom_pads, False)):
@@ -310,10 +352,12 @@ def draw_array(drawing: Drawing, device: Device, instances: int, columns: int, o
     x0 = x_left
     x1 = x_left + min(columns, instances) * pitch_x
     y1 = y_bottom + rows * pitch_y
+    drawing.wiring.arrays[side] = (x0, x1, y_bottom, y1)
     return {"x0": x0, "x1": x1, "y0": y_bottom, "y1": y1, "rows": row_spans, "gate_bars": gate_bars}
 
 
-def draw_comb(drawing: Drawing, array: dict, x0: int, x1: int, drain_to: tuple, source_to: tuple, rules: Rules):
+def draw_comb(drawing: Drawing, side: str, array: dict, x0: int, x1: int, drain_to: tuple, source_to: tuple,
+              rules: Rules):
     """Interleave drain and source fingers on met4 and met5 over an array."""
     width = x1 - x0
     count = max(2, int((width + rules.comb_gap) // (rules.comb_w + rules.comb_gap)))
@@ -328,23 +372,28 @@ def draw_comb(drawing: Drawing, array: dict, x0: int, x1: int, drain_to: tuple, 
         drawing.box("met5", f0, y0, f1, y1)
 
         # Keep the finger's via4 over the array, clear of the bus's own cuts
-        drawing.cuts("via4", f0 + 310, max(y0, array["y0"]) + 310, f1 - 310, min(y1, array["y1"]) - 310)
+        via4 = drawing.cuts("via4", f0 + 310, max(y0, array["y0"]) + 310, f1 - 310, min(y1, array["y1"]) - 310)
+        drawing.wiring.fingers.append(ledger.Finger(side, kind, k, f0, f1, y0, y1, via4))
 
         # Drop to the matching met3 straps
-        for row_x0, row_x1, bands in array["rows"]:
+        for row, (row_x0, row_x1, bands) in enumerate(array["rows"]):
             c0 = max(f0, row_x0 - 250)
             c1 = min(f1, row_x1 + 250)
             if c1 - c0 < 500:
                 continue
             for b0, b1, band_kind in bands:
                 if band_kind == kind:
-                    drawing.cuts("via3", c0 + 100, b0 + 100, c1 - 100, b1 - 100)
+                    cuts = drawing.cuts("via3", c0 + 100, b0 + 100, c1 - 100, b1 - 100)
+                    if cuts:
+                        drawing.wiring.via3.append(ledger.Via3Array(side, kind, k, row, (b0, b1), c0 + 100,
+                                                                    c1 - 100, cuts))
 
 
-def draw_bus(drawing: Drawing, x0, y0, x1, y1):
+def draw_bus(drawing: Drawing, name: str, x0, y0, x1, y1):
     drawing.box("met4", x0, y0, x1, y1)
     drawing.box("met5", x0, y0, x1, y1)
-    drawing.cuts("via4", x0 + 310, y0 + 310, x1 - 310, y1 - 310)
+    via4 = drawing.cuts("via4", x0 + 310, y0 + 310, x1 - 310, y1 - 310)
+    drawing.wiring.buses[name] = ledger.Bus(name, int(x0), int(y0), int(x1), int(y1), via4)
 
 
 def draw_gate_bus(drawing: Drawing, array: dict, rules: Rules) -> db.Box:
@@ -412,7 +461,7 @@ def choose_columns(sides: dict, devices: dict, rules: Rules) -> dict:
     return {"nfet": best[1], "pfet": best[2]}
 
 
-def build_layout(sides: dict, gds_dir: Path, rules: Rules) -> db.Layout:
+def build_layout(sides: dict, gds_dir: Path, rules: Rules) -> tuple:
     """Place both arrays, centred on each other, and wire them."""
     layout = db.Layout()
     layout.dbu = 0.001
@@ -434,14 +483,15 @@ def build_layout(sides: dict, gds_dir: Path, rules: Rules) -> db.Layout:
 
     top = layout.create_cell(CELL)
     drawing = Drawing(layout, top)
+    drawing.wiring.switches = {side: dict(values) for side, values in sides.items()}
 
     # Stack the floorplan from the bottom: VSS bus, nfet array, OUT bus, pfet array, PVDD bus
     gap = rules.comb_gap
     vss_bus = (0, rules.bus_h)
-    nfet = draw_array(drawing, devices["nfet"], sides["nfet"]["instances"], columns["nfet"],
+    nfet = draw_array(drawing, "nfet", devices["nfet"], sides["nfet"]["instances"], columns["nfet"],
                       (offset["nfet"], vss_bus[1] + gap), rules)
     out_bus = (nfet["y1"] + gap, nfet["y1"] + gap + rules.bus_h)
-    pfet = draw_array(drawing, devices["pfet"], sides["pfet"]["instances"], columns["pfet"],
+    pfet = draw_array(drawing, "pfet", devices["pfet"], sides["pfet"]["instances"], columns["pfet"],
                       (offset["pfet"], out_bus[1] + gap), rules)
     pvdd_bus = (pfet["y1"] + gap, pfet["y1"] + gap + rules.bus_h)
 
@@ -450,12 +500,12 @@ def build_layout(sides: dict, gds_dir: Path, rules: Rules) -> db.Layout:
     n_comb = (nfet["x0"] - 250, nfet["x1"] + 250)
     p_comb = (pfet["x0"] - 250, pfet["x1"] + 250)
     join = 1000
-    draw_comb(drawing, nfet, *n_comb, drain_to=(nfet["y0"], out_bus[0] + join),
+    draw_comb(drawing, "nfet", nfet, *n_comb, drain_to=(nfet["y0"], out_bus[0] + join),
               source_to=(vss_bus[1] - join, nfet["y1"]), rules=rules)
-    draw_comb(drawing, pfet, *p_comb, drain_to=(out_bus[1] - join, pfet["y1"]),
+    draw_comb(drawing, "pfet", pfet, *p_comb, drain_to=(out_bus[1] - join, pfet["y1"]),
               source_to=(pfet["y0"], pvdd_bus[0] + join), rules=rules)
-    draw_bus(drawing, x0, vss_bus[0], x1, vss_bus[1])
-    draw_bus(drawing, x0, out_bus[0], x1, out_bus[1])
+    draw_bus(drawing, "VSS", x0, vss_bus[0], x1, vss_bus[1])
+    draw_bus(drawing, "OUT", x0, out_bus[0], x1, out_bus[1])
 
     # Collect the gates
     gl = draw_gate_bus(drawing, nfet, rules)
@@ -475,7 +525,7 @@ def build_layout(sides: dict, gds_dir: Path, rules: Rules) -> db.Layout:
         p0, p1 = min(p0, straps[0][0]), max(p1, straps[1][1])
         for s0, s1 in straps:
             drawing.cuts("via3", s0 + 100, pvdd_bus[0] + 100, s1 - 100, pvdd_bus[1] - 400)
-    draw_bus(drawing, p0, pvdd_bus[0], p1, pvdd_bus[1])
+    draw_bus(drawing, "PVDD", p0, pvdd_bus[0], p1, pvdd_bus[1])
 
     # Cover the pfet array with one n-well and every thick-oxide device with one HVI
     p_wells = db.Region()
@@ -506,12 +556,12 @@ def build_layout(sides: dict, gds_dir: Path, rules: Rules) -> db.Layout:
     drawing.label("met5", "PVDD", db.Box(mid - half_pin, pvdd_bus[0] + 310, mid + half_pin, pvdd_bus[1] - 310))
     drawing.label("met2", "GL", gl)
     drawing.label("met2", "GH", gh)
-    return layout
+    return layout, drawing.wiring
 
 
 def build_switch_leg(sizing: dict, out_dir: Path, work_dir: Path, rules: Rules | None = None,
-                     source: str = "sizing") -> Path:
-    """Draw switch_leg from the sizing and write out_dir/switch_leg.gds."""
+                     source: str = "sizing", ledger_path: Path | None = None, generated_by: str = "") -> Path:
+    """Draw switch_leg from the sizing and write out_dir/switch_leg.gds, and the wiring ledger if asked."""
     rules = rules or Rules()
     out_dir = Path(out_dir)
     work_dir = Path(work_dir).resolve()
@@ -520,7 +570,15 @@ def build_switch_leg(sizing: dict, out_dir: Path, work_dir: Path, rules: Rules |
         print(f"switch_leg: {side} {values['instances']} x nf {values['nf']} x {values['finger_w_um']:g} um")
     work_dir.mkdir(parents=True, exist_ok=True)
     gds_dir = generate_devices(sides, work_dir)
-    layout = build_layout(sides, gds_dir, rules)
+    layout, drawn = build_layout(sides, gds_dir, rules)
+
+    # Price the drawn wiring before anything is written
+    content = None
+    if ledger_path is not None:
+        try:
+            content = ledger.ledger(drawn, ledger.kit_values(get_kit("sky130")), generated_by)
+        except ValueError as error:
+            raise BridgeError(f"wiring ledger: {error}") from None
 
     # Write beside the target and rename when complete
     out_dir.mkdir(parents=True, exist_ok=True)
@@ -534,6 +592,10 @@ def build_switch_leg(sizing: dict, out_dir: Path, work_dir: Path, rules: Rules |
         Path(temporary).unlink(missing_ok=True)
         raise
     print(f"switch_leg: wrote {target}")
+    if content is not None:
+        ledger.write_json(ledger_path, content)
+        sides_text = ", ".join(f"{side} {entry['ohm']:.4f}" for side, entry in content["sides"].items())
+        print(f"switch_leg: drawn wiring {sides_text}, path {content['path_ohm']:.4f} ohm; ledger {ledger_path}")
     return target
 
 
