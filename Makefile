@@ -43,6 +43,7 @@ views: build
 	cp $(BUILD)/cells/*.spice cells/$(KIT)/
 	cp $(BUILD)/xschem/*.sch $(BUILD)/xschem/*.sym xschem/$(KIT)/
 	cp $(BUILD)/benches/*.sp benches/$(KIT)/
+	cp $(BUILD)/wiring/switch_leg.json data/$(KIT)/switch_leg_wiring.json
 
 test: $(STAMP)
 	$(PYTHON) -m pytest -q
@@ -51,9 +52,13 @@ test: $(STAMP)
 check-fit: $(STAMP)
 	$(PYTHON) -m bridgesizer fit $(KIT) --check
 
-# Ron at ss_hot with each extracted resistor scaled by its layer's factor k
+# Collector ring of the low-side array, closed and tapped on every side
+check-rings: $(STAMP)
+	$(PYTHON) -m bridgesizer.layout.rings collector $(BUILD)/gds/switch_leg.gds
+
+# Ron at ss_hot with each extracted resistor scaled by its layer's factor k; after signoff run,
+# whose tt figure it compares with
 wire-corner: $(STAMP)
-	signoff extract signoff/hbridge_$(KIT).toml switch_leg
 	$(PYTHON) -m bridgesizer.wirecorner --config signoff/hbridge_$(KIT).toml --corner ss_hot
 
 # One carrier period of the extracted legs into the filter, in core-minutes
