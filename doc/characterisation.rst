@@ -2,17 +2,33 @@ Characterisation of the SKY130 power switches
 =============================================
 
 This report gives the measured figures of the cell ``switch_leg`` on SKY130,
-each with the run that made it. Unless a row says otherwise, the figures come
-from a clean clone of commit 72b8b41 run as CI runs it, on two cores::
+each with the run that made it. Unless a row says otherwise, the sign-off,
+comparison and wire-corner figures come from one run on the tree of commit
+ad34ad2, eight cores::
 
-    CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run
+    signoff run signoff/hbridge_sky130.toml
+    make wire-corner KIT=sky130
+    python3 -m bridgesizer compare designs/sky130.toml
 
 Sizing
 ------
 
-``bridgesizer size designs/sky130.toml`` sizes the switches for 1.05 ohm of
-devices per conducting path at the worst fitted corner, which is ss at 125 C for
-both devices (R*W of 3021 ohm um for the nfet and 9072 ohm um for the pfet).
+``bridgesizer size designs/sky130.toml`` derives the switch width from the
+specification's inputs (100 mW into 32 ohm at a 250 kHz carrier, a 93%
+efficiency target) and the kit's drawing policy (a wired target of 1.40 ohm and
+a wiring allowance of 0.35 ohm at the worst corner, so 1.05 ohm of devices).
+Two rows bound the width of one leg, both switches together:
+
+===============================  ==================================
+row                              width of one leg
+===============================  ==================================
+path, 1.05 ohm of devices        at least 21.49 mm
+efficiency, 93% at 100 mW        11.24 to 434.40 mm
+===============================  ==================================
+
+The path row binds, so the sizes are those signed off before the derivation.
+The worst R*W is at ss 125 C for both devices (3021 ohm um for the nfet and
+9072 ohm um for the pfet), and Wn/Wp = sqrt(3021/9072).
 
 ==================  ==============  ==============
 quantity            high side       low side
@@ -24,9 +40,47 @@ array instances     14 x nf 36      8 x nf 36
 total width         14,112 um       8,064 um
 ==================  ==============  ==============
 
+The predicted loss takes each term at its worst locked corner: 4.27 mW of
+conduction through the devices and the wiring allowance, 0.254 mW of gate charge
+for the switches and their tapers, and 0.043 mW for the drain capacitance, so
+the predicted efficiency is 95.6%.
+
 The finger width is bound by the 15 um tap distance, because the taps stand in
 a ring around each array instance. The gate's poly RC would allow 48 um and the
 model bins 1010 um.
+
+Other inputs
+~~~~~~~~~~~~
+
+``bridgesizer size`` on copies of designs/sky130.toml with other power, load
+and target, from the committed fit (tests/test_size.py holds both cases on the
+sample table of its cases, where the figures differ a little):
+
+==============================  ===============================================
+design                          result
+==============================  ===============================================
+200 mW into 16 ohm, 93%         the efficiency row binds; 28.22 mm (10 and 18
+                                instances), 0.821 ohm of devices, 93.1%
+1 mW into 32 ohm, 80%           stops: the path row needs 21.49 mm, the
+                                efficiency row holds only from 3.96 to 13.46 mm,
+                                best 82.4% at 7.35 mm
+==============================  ===============================================
+
+The plan estimated about 19.6 mm and a peak near 81% at about 8 mm for the low
+power case. The tool's path figure follows from the fitted R*W at ss 125 C and
+the 1.05 ohm budget, and its efficiency adds the drain capacitance to the gate
+charge.
+
+``bridgesizer sweep designs/sky130.toml`` prints the trade of area against
+predicted efficiency and path resistance, with the design's point marked, and
+writes it as CSV (build/sky130/sweep.csv). Its area column takes 1.597 um2 per
+um of switch width, the drawn cell's 35,412 um2 over its 22,176 um, so the
+design's point reads 0.0354 mm2.
+
+The predicted conduction loss was held once against a second simulation.
+tests/test_size.py runs the ron bench on the schematic netlist at tt with
+ngspice and multiplies the path by Irms squared: 2.333 mW, against the
+prediction's 2.359 mW (+1.1%).
 
 Path resistance
 ---------------
@@ -39,22 +93,31 @@ paths print the same value, because the legs are identical.
 =========  ==========  =========  =========  ==========  ===========  =======
 corner     prediction  path       high side  low side    limit        margin
 =========  ==========  =========  =========  ==========  ===========  =======
-tt         0.980 ohm   0.958 ohm  0.597 ohm  0.361 ohm   1.5 ohm      0.542
-ss_hot     1.243 ohm   1.223 ohm  0.751 ohm  0.472 ohm   1.5 ohm      0.277
-ff_cold    0.810 ohm   0.786 ohm  0.488 ohm  0.298 ohm   1.5 ohm      0.714
+tt         0.935 ohm   0.958 ohm  0.597 ohm  0.361 ohm   1.5 ohm      0.542
+ss_hot     1.198 ohm   1.223 ohm  0.751 ohm  0.472 ohm   1.5 ohm      0.277
+ff_cold    0.765 ohm   0.786 ohm  0.488 ohm  0.298 ohm   1.5 ohm      0.714
 =========  ==========  =========  =========  ==========  ===========  =======
 
-The prediction is the fitted device resistance plus the wiring allowance of the
-sizing (1.40 ohm less 1.05 ohm) divided by the largest metal factor k (1.554,
-met5), which is the share of the allowance that the extraction sees at typical
-sheet resistance. ``bridgesizer compare designs/sky130.toml`` prints the table
-with every side and corner, and marks a prediction more than 20% off as a
-miss. None is.
+The prediction is the fitted device resistance at the corner plus the drawn
+wiring, 0.180 ohm for the path (0.104 ohm high side, 0.076 ohm low side). The
+layout script records every strap, bus, via array and contact column that it
+draws, and data/sky130/switch_leg_wiring.json (written by ``bridgesizer
+build``) turns them into ohms with the kit's typical sheet and cut values. The
+licon contacts of the finger columns give 0.087 ohm of the path and the met4 and
+met5 combs and buses 0.069 ohm. ``bridgesizer compare designs/sky130.toml``
+prints every side and corner with its basis and marks a prediction more than
+20% off as a miss. None is: the path rows lie 2.1 to 2.7% low, the high sides
+0.6 to 1.2% low and the low sides 4.5 to 5.1% low.
+
+The drawn wiring is about 14% below the wiring in signoff's netlist. Magic
+places each finger's terminal at the middle of its diffusion, so the current
+runs along the diffusion to the contacts, which the drawing does not have
+(about 0.03 ohm), and it counts 76 licon cuts where 82 are drawn in a column.
 
 On the schematic netlist, with no wiring, ``signoff sim
 signoff/hbridge_sky130.toml ron --schematic`` gives 0.747, 1.009 and 0.577 ohm
 at tt, ss_hot and ff_cold, against 0.755, 1.017 and 0.585 ohm predicted from the
-fit.
+fit (commit 72b8b41).
 
 Wiring at its worst corner
 --------------------------
@@ -69,6 +132,16 @@ n+ and p+ contact corners (1.646 and 1.427). Diffusion and well resistance take
 the largest k of any layer (2.907, via), because the kit gives no temperature
 coefficient for them.
 
+Magic splits each net into an unsimplified network (622,312 resistors against
+the 34,972 of signoff's netlist). Before ngspice reads them, both networks are
+reduced exactly at DC: every node that is not a port, a device terminal or a
+capacitor node and joins at most 12 resistors is removed by a star-mesh
+transform, of which series resistors and dead ends are the smallest cases, and
+parallel resistors are merged as they appear. That leaves 46,209 resistors. The
+port networks of the reduced and the whole netlists agree within 6.1e-12
+relative, and the scaled network of every port lies between the smallest and
+largest k.
+
 =========================================  ==========
 figure                                     value
 =========================================  ==========
@@ -78,9 +151,22 @@ margin                                     0.140 ohm
 own extraction against signoff's, tt       0.962 against 0.958 ohm (+0.42%)
 =========================================  ==========
 
-The own extraction leaves Magic's resistor networks unsimplified (622,312
-resistors against the 34,972 of signoff's netlist), because Magic's
-simplification took over 20 minutes on this cell.
+signoff's tt figure is read from spec/values.csv of the last ``signoff run``,
+so the wire corner runs after it. Simulating signoff's netlist with the same
+deck gives the same 0.957959 ohm.
+
+The reduction was held once against the whole network. On the tree of commit
+51dd6cc, ``python3 -m bridgesizer.wirecorner --config
+signoff/hbridge_sky130.toml --corner ss_hot --unreduced`` simulated the whole
+scaled netlist beside the reduced one: both print 1.36018 ohm on both paths, a
+difference under 4e-6, in 433.7 s of ngspice against 9.3 s.
+
+Magic's own network simplification was measured on the same cell. At a
+tolerance of 1000 it spent 870 s of CPU in extresist and still wrote 622,312
+resistors with the same port resistances, and a coarser tolerance changes
+nothing while the simplification is off. Its merges also depend on the resistor
+values, so the typical and scaled networks could be split differently and fail
+the scaling check. The star-mesh reduction is exact and takes 12 s.
 
 Layout
 ------
@@ -90,6 +176,11 @@ extraction holds 792 devices (one per finger) and 34,972 resistors. At tt the
 wiring adds 0.21 ohm to the path, about 22%, and roughly 0.09 ohm of that is
 the contact resistance of the generator's licon columns, which the straps
 cannot reduce.
+
+The n-well collector ring around the nfet array is held by ``make check-rings
+KIT=sky130``. On the built layout it finds one closed n-well loop and one
+closed n+ tap loop around the 288 nfet gates, with 1324 licon cuts and no side
+longer than 0.785 um without a cut (the check's limit is 1.0 um), in 0.6 s.
 
 Run time
 --------
@@ -103,15 +194,21 @@ Run time
    * - device fit, ``bridgesizer fit sky130 --jobs 3`` (the run recorded in
        the header of data/sky130/device_fit.csv)
      - 35 s wall, 1.51 core-minutes
-   * - signoff run with both faults, eight cores (the CI command without
-       taskset, commit bc00180)
-     - 4.3 min wall, 6.8 core-minutes
-   * - signoff run with both faults, two cores
-     - 6.4 min wall
-   * - wire corner, two cores
-     - 11.4 min wall
-   * - whole CI run, two cores
-     - 18.7 min wall, 29.0 core-minutes of user time
+   * - signoff run with its three faults, eight cores
+     - 4.5 min wall, 7.2 core-minutes
+   * - wire corner, eight cores: extraction 52.1 s, reduction 24.3 s, checks
+       11.6 s and ngspice 24.4 s of CPU
+     - 65 s wall, 1.87 core-minutes
+   * - the wire corner before the reduction, two cores (commit 72b8b41) and
+       eight cores (commit 2380cd1)
+     - 11.4 min wall on two cores, 18.1 core-minutes on eight
+   * - whole CI run from a clean clone of commit 1c64f27 on two cores
+       (``CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run``), of which
+       the signoff run took 6.0 min and 8.4 core-minutes and the wire corner
+       66 s and 1.94 core-minutes
+     - 8.0 min wall, 11.2 core-minutes
+   * - the same run at commit 72b8b41, before the reduction
+     - 18.7 min wall, 29.0 core-minutes
    * - one carrier period of the extracted legs at tt (``make benchmark
        KIT=sky130``, commit 72b8b41)
      - 1.48 core-minutes of ngspice (aim 1.5)

@@ -63,7 +63,8 @@ First review
      - medium
      - Peak device voltages printed and held to the kit's ratings; collector
        ring around the nfet arrays; injection study.
-     - Not built yet (device-voltage check, collector ring, injection study).
+     - Not built yet: the device-voltage check and the injection study. The
+       collector ring is held by ``make check-rings KIT=sky130`` (repair F4).
    * - R7
      - The delay-cell fault planted as a wire across the cell turns the chain
        into a keeper, so the run voids or the fault is missed.
@@ -245,3 +246,146 @@ Blocks not built yet. All of them concern blocks that are not built yet.
 
 The same pass found that each of the three cases of the second review
 holds for the plan as it stood.
+
+Repairs after the first landing
+-------------------------------
+
+The power switches were read again as a new user would read them, and a random
+layout draw was made of the built cell. Each finding below was repaired.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+   * - F1
+     - The design file with 16 ohm and 200 mW sized the same switches as 32
+       ohm and 100 mW and printed a predicted efficiency of 92.0% under its own
+       93% target, because the device resistance was a hand-set input.
+     - high
+     - The width is derived. The kit's drawing policy (1.40 ohm wired target,
+       0.35 ohm wiring allowance) sets the path row's least width, a sweep of
+       the predicted loss (conduction through devices and wiring, gate charge
+       of switches and tapers, drain capacitance) sets the efficiency row's
+       range, and the smaller width in both is taken and its row printed. No
+       overlap stops with an error that names both rows and the best
+       efficiency. The design file holds no resistance.
+     - tests/test_size.py: the committed sizes from the specification's own
+       inputs; 200 mW into 16 ohm widened to 93.1%; 1 mW into 32 ohm at 80%
+       stops naming both rows and writes nothing; the binding row in both
+       orders; the sweep verb. tests/test_design.py: a missing or garbled
+       efficiency target and a hand-set resistance fail.
+   * - F2
+     - The extracted path was predicted as the wiring budget over the largest
+       metal k, which restates the budget, so the table's 20% test could not
+       catch a layout whose wiring is off.
+     - medium
+     - The layout script records the straps, buses, via arrays and contact
+       columns it draws, and a ledger turns them into ohms with the kit's
+       typical sheet and cut values. The comparison adds that wiring to the
+       fitted devices at every corner and names its basis.
+     - tests/test_drawn_wiring.py (a strap's squares and sheet value by hand
+       against the ledger; every element kind of a small cell);
+       tests/test_compare.py; ``bridgesizer compare`` in CI, 2.1 to 5.1% low
+       at every corner.
+   * - F3
+     - The wire corner took 18 of the 29 core-minutes of a two-core CI run,
+       because its own extraction left 622,312 resistors for ngspice.
+     - medium
+     - Both networks are reduced exactly at DC after scaling (star-mesh at
+       free nodes of up to 12 resistors, series and dead ends as its smallest
+       cases, parallel merges), and signoff's tt figure is read from its values
+       table instead of a second extraction.
+     - tests/test_network.py (a ladder and a bridge by hand, kept device,
+       capacitor and port nodes, a via stack, a garbled line);
+       ``make wire-corner KIT=sky130`` in CI (1.87 core-minutes); the reduced
+       against the whole netlist at ss_hot, 1.36018 ohm both.
+   * - F4
+     - A random draw of eight mutants of the built cell (seed 20261223) left
+       two survivors that passed DRC, LVS and the path row: the tap, nsdm and
+       contacts taken off one side of the n-well collector ring, and a 4 um
+       gap with legal ends cut through one side.
+     - medium
+     - A KLayout check passes only where a closed n-well loop and a closed n+
+       tap loop surround every thick-oxide nfet array with licon along every
+       side (no stretch over 1.0 um). Its ring-walking functions are shared
+       with the guard-ring check to come.
+     - tests/test_rings.py (built cell passes; one side untapped, a gap with
+       legal ends, a corner gap, the ring around the wrong array, a missing
+       tap layer, a garbled GDS and a contact gap just past the limit fail);
+       ``make check-rings KIT=sky130`` in CI; the fault collector_ring_open.
+
+Review of the changes after the first landing
+---------------------------------------------
+
+After the power switches landed, the plan changed in three places: the device
+resistance is derived from the specification's inputs, the timing benches run
+in windows around the edges, and the budgets were re-planned per bench. One
+review pass that had no part in the changes worked these cases by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - failing case
+     - severity
+     - fix in the plan
+     - covering test or run
+   * - W1
+     - An edge window started with .ic on the inductor current only takes
+       effect with uic, which starts every other node at 0 V, so the high sides
+       are on at t = 0 and the rail monitor can hold both legs idle through the
+       whole window.
+     - high
+     - Each inductor of a window becomes a current source at its periodic-state
+       value and the transient starts from a normal operating point. The eff
+       bench starts from every node's operating point or runs whole periods
+       until its printed settling error is under 1%.
+     - Not built yet: the dead, duty and jitter benches, with one window at tt
+       held to a whole-period run of the same edge within 0.1 ns.
+   * - W2
+     - The per-bench budget left out DRC, LVS, extraction, the faults that
+       rebuild the layout and the jitter windows, so a kit needed about 58
+       core-minutes and CI about 127.
+     - high
+     - A kit's sign-off is planned at 50 core-minutes with the fixed costs and
+       faults, jitter at 8 phases in CI, and CI at 110 core-minutes for both
+       kits.
+     - The measured core-minutes of each sign-off and a ``taskset -c 0,1`` CI
+       run in every closing note. The sign-off with three faults took 7.2
+       core-minutes (doc/characterisation.rst, Run time).
+   * - W3
+     - Merging series resistors alone leaves the via-stack nodes, which join
+       three or more, and a merged metal and via chain scaled by the largest k
+       reads 0.22 ohm of wiring as up to 0.57 ohm.
+     - medium
+     - Each resistor is scaled by its own layer's k before any reduction, and
+       the reduction is exact at DC.
+     - Repair F3: the scaled extraction is made with the scaled technology
+       file before the reduction, and the reduced and whole netlists agree at
+       ss_hot (1.36018 ohm both). Series merges alone removed no resistor of
+       this cell, which the star-mesh step answers.
+   * - W4
+     - At 1 mW into 32 ohm the path row needs at least 19.6 mm while the
+       efficiency peaks near 81% at 8 mm, and a rule that takes the smaller
+       budget picks 1.05 ohm and raises no error.
+     - medium
+     - The smallest width above the path row's least width and inside the
+       efficiency range; no overlap stops with an error naming both rows.
+     - Repair F1 (tests/test_size.py at 1 mW and at 16 ohm and 200 mW). The
+       tool finds 21.49 mm for the path row and a peak of 82.4% at 7.35 mm.
+   * - W5
+     - A monitor that releases 0.1 V below the shifter's lowest working rail
+       passes a 2 us ramp (28 mV on the load) while a 100 us ramp holds a leg
+       high for 6.2 us and puts about 1 V on it.
+     - medium
+     - The sequence bench adds a 100 us ramp with static inputs and each latch
+       started wrong, and a rail collapse within 100 ns; the monitor's window
+       is a DC row at every corner and crossing.
+     - Not built yet: the sequence bench's four cases and the threshold row
+       (pending row logic_rail_absent).

@@ -25,12 +25,25 @@ VSS     ground      power return and nfet body
 ======  ==========  ===========================================
 
 The high side is an array of sky130_fd_pr__pfet_g5v0d10v5 and the low side an
-array of sky130_fd_pr__nfet_g5v0d10v5, both at L = 0.5 um. The widths are sized
-for 1.05 ohm of devices per conducting path at the worst fitted corner, with
-Wn/Wp = sqrt(rho_n/rho_p), so that the wiring, scaled to its worst sheet
-resistance and temperature, still leaves the path under the specification's
-1.5 ohm. ``bridgesizer size`` writes the widths, the finger width and the finger
-count, and ``bridgesizer build`` draws the cell.
+array of sky130_fd_pr__nfet_g5v0d10v5, both at L = 0.5 um, with
+Wn/Wp = sqrt(rho_n/rho_p) at the worst fitted corner. ``bridgesizer size``
+derives the width from the design file. The path row asks for the kit's wired
+target (1.40 ohm on SKY130) less its wiring allowance at the worst corner (0.35
+ohm), so at least 1.05 ohm of devices per conducting path. The efficiency row
+asks for the widths at which the predicted loss (conduction through the
+devices and the allowance, gate charge of the switches and tapers, drain
+capacitance) meets the design's efficiency target at its power. The smallest
+width in both is taken, and the tool prints which row binds. When the two do
+not overlap it stops with an error that names both rows and the best
+efficiency, and writes nothing. ``bridgesizer sweep`` prints the trade of area
+against predicted efficiency and path resistance, with the design's point
+marked. ``bridgesizer build`` draws the cell and writes the ledger of its
+wiring, from which the extracted path resistance is predicted.
+
+The n-well collector ring to PVDD around the nfet array must be closed and
+tapped along every side. ``make check-rings KIT=sky130`` holds the built layout
+to that: a closed n-well loop and a closed n+ tap loop around every thick-oxide
+nfet array, with no stretch of a side over 1.0 um without a licon cut.
 
 Blocks not built yet
 --------------------

@@ -1,6 +1,6 @@
 # meetspec-bridgesizer
 
-meetspec-bridgesizer sizes, draws and characterises the output stage of a bridge-tied class-D earpiece driver: a 3.3 V H-bridge, its tapered gate drivers, a non-overlap generator and a level shifter from the logic rail. You give it the output power, the load, the carrier frequency, the rails and the corners in a design file (designs/sky130.toml). It fits device constants to ngspice sweeps of the kit's own models, sizes the stage from the equations of the hearing-aid paper, and writes the schematic, the netlist, the testbenches and the layout.
+meetspec-bridgesizer sizes, draws and characterises the output stage of a bridge-tied class-D earpiece driver: a 3.3 V H-bridge, its tapered gate drivers, a non-overlap generator and a level shifter from the logic rail. You give it the output power, the load, the carrier frequency, the rails, the temperature range and the efficiency target in a design file, beside the specification's corners (designs/sky130.toml). It fits device constants to ngspice sweeps of the kit's own models, sizes the stage from the equations of the hearing-aid paper, and writes the schematic, the netlist, the testbenches and the layout.
 
 The stage is built on SKY130 first. This release holds the power switches of the SKY130 bridge (the cell `switch_leg`, placed twice by the benches). The gate drive, the whole block and the SG13G2 stage follow, and signoff/pending lists every part not yet built.
 
@@ -31,11 +31,12 @@ Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means 
 | `bridgesizer fit sky130` | ngspice sweeps of the four device types at each corner and temperature, into data/sky130/device_fit.csv (outside CI) |
 | `bridgesizer fit sky130 --check` | re-simulates one point per device and checks the model hash of the committed table |
 | `bridgesizer paper` | the hearing-aid paper's worked example, ramp current, taper and filter |
-| `bridgesizer size designs/sky130.toml` | budgets, wiring factors and switch sizes, printed and written as JSON |
-| `bridgesizer build designs/sky130.toml` | schematic, netlist, benches and layout |
+| `bridgesizer size designs/sky130.toml` | budgets, wiring factors and switch sizes derived from the specification's inputs, with the row that binds the width, printed and written as JSON |
+| `bridgesizer sweep designs/sky130.toml` | switch width and area against predicted efficiency and path resistance at the worst corner, with the design's point marked, printed and written as CSV |
+| `bridgesizer build designs/sky130.toml` | schematic, netlist, benches, layout and the ledger of the drawn wiring |
 | `bridgesizer compare designs/sky130.toml` | predicted against simulated figures, from the last sign-off run |
 
-The Makefile strings them together (`make fit`, `make build`, `make views`, `make wire-corner`, `make benchmark`, `make signoff`, each with KIT=sky130). `make views` copies freshly built netlists, schematics, benches and sizing over the committed ones, and the sign-off's rebuilt check holds the committed copies to the built ones.
+The Makefile strings them together (`make fit`, `make sweep`, `make build`, `make views`, `make check-rings`, `make wire-corner`, `make benchmark`, `make signoff`, each with KIT=sky130). `make check-rings` holds the built layout's collector ring, and `make wire-corner` reads the tt figure of the last `signoff run`, so it runs after it. `make views` copies freshly built netlists, schematics, benches and sizing over the committed ones, and the sign-off's rebuilt check holds the committed copies to the built ones.
 
 ## Documents
 
