@@ -322,11 +322,17 @@ def test_low_power_stops_naming_both_rows(tmp_path, table, factors):
     assert re.search(r"best predicted efficiency is 8\d\.\d% at \d+\.\d\d mm", text)
 
 
-def test_low_power_writes_no_sizing(tmp_path, capsys):
+def low_power_design(tmp_path):
+    """1 mW into 32 ohm with an 80% target, beside a copy of the limits."""
     design = tmp_path / "design.toml"
     design.write_text(re.sub(r"^power_mw = .*$", "power_mw = 1", DESIGN.read_text(), flags=re.M)
                       .replace("efficiency_target_pct = 93", "efficiency_target_pct = 80"))
     (tmp_path / "design_limits_sky130.toml").write_text((CASES / "design_limits_sky130.toml").read_text())
+    return design
+
+
+def test_low_power_writes_no_sizing(tmp_path, capsys):
+    design = low_power_design(tmp_path)
     out = tmp_path / "sizing.json"
     assert cli(["size", str(design), "--fit", str(SAMPLE), "--out", str(out)]) == 2
     assert "the path row needs" in capsys.readouterr().err
@@ -410,10 +416,7 @@ def test_sweep_marks_the_design_point(tmp_path, capsys):
 
 
 def test_sweep_without_a_design_point(tmp_path, capsys):
-    design = tmp_path / "design.toml"
-    design.write_text(re.sub(r"^power_mw = .*$", "power_mw = 1", DESIGN.read_text(), flags=re.M)
-                      .replace("efficiency_target_pct = 93", "efficiency_target_pct = 80"))
-    (tmp_path / "design_limits_sky130.toml").write_text((CASES / "design_limits_sky130.toml").read_text())
+    design = low_power_design(tmp_path)
     out = tmp_path / "sweep.csv"
     assert cli(["sweep", str(design), "--fit", str(SAMPLE), "--out", str(out)]) == 0
     printed = capsys.readouterr().out
