@@ -1,11 +1,10 @@
 """Views of the stage from a committed sizing"""
 
-import os
 import shutil
 from pathlib import Path
 
 from bridgesizer.errors import DesignError
-from bridgesizer.files import read_json, read_toml
+from bridgesizer.files import read_json, read_toml, shown
 from bridgesizer.kits import get_kit
 from bridgesizer.schematic import switch_sizes
 
@@ -23,11 +22,6 @@ def read_sizing(path: Path) -> dict:
     sizing = read_json(path, "sizing", "; run `bridgesizer size` first")
     switch_sizes(sizing, f"sizing {path}")
     return sizing
-
-
-def shown(path) -> str:
-    """A path as the generated files record it, relative so that no machine path is written."""
-    return Path(os.path.relpath(Path(path).absolute())).as_posix()
 
 
 def build(design_path: Path, sizing_path: Path, out_root: Path, views=VIEWS) -> Path:

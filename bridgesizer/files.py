@@ -33,6 +33,15 @@ def read_json(path, what, hint=""):
         raise DesignError(f"{what} {path} is not valid JSON: {error}") from None
 
 
+def shown(path):
+    """A path as generated files record it, relative so that no machine path is written."""
+    return Path(os.path.relpath(Path(path).absolute())).as_posix()
+
+
+def write_json(path, content):
+    return write_text(path, json.dumps(content, indent=2) + "\n")
+
+
 def write_text(path, text):
     """Write text beside path under a temporary name and move it into place."""
     path = Path(path)

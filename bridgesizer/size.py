@@ -1,8 +1,6 @@
 """Switch, taper and budget sizing"""
 
-import json
 import math
-import os
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -11,7 +9,7 @@ import numpy
 
 from bridgesizer import equations, fit, wiring
 from bridgesizer.design import load_design
-from bridgesizer.files import write_text
+from bridgesizer.files import shown, write_json
 from bridgesizer.errors import DesignError, KitError
 
 SWITCH_ROLES = {"nfet": "nfet_hv", "pfet": "pfet_hv"}
@@ -471,15 +469,6 @@ def _rounded(values, digits=6):
 
 # Output
 
-def _shown(path):
-    """A path as recorded in the sizing, relative so that no machine path is written."""
-    return Path(os.path.relpath(Path(path).absolute())).as_posix()
-
-
-def write_json(path, content):
-    write_text(path, json.dumps(content, indent=2) + "\n")
-
-
 def _mm(value):
     return "open" if value is None else f"{value / 1e3:.2f}"
 
@@ -566,11 +555,11 @@ def main(args):
 
     sizing = size(design, table, factors, model_limits)
     content = {
-        "generated_by": f"bridgesizer size {_shown(args.design)}"
-                        + (f" --fit {_shown(fit_path)}" if args.fit else ""),
+        "generated_by": f"bridgesizer size {shown(args.design)}"
+                        + (f" --fit {shown(fit_path)}" if args.fit else ""),
         "kit": kit.name,
-        "design": _shown(args.design),
-        "fit": {"path": _shown(fit_path), "model_hash": table.attrs.get("model_hash")},
+        "design": shown(args.design),
+        "fit": {"path": shown(fit_path), "model_hash": table.attrs.get("model_hash")},
     }
     content.update({key: value for key, value in sizing.items() if key != "kit"})
 

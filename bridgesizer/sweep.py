@@ -8,7 +8,7 @@ import numpy
 
 from bridgesizer import size as sizing
 from bridgesizer.errors import DesignError
-from bridgesizer.files import write_text
+from bridgesizer.files import shown, write_text
 
 POINTS = 25
 SPAN = 8
@@ -105,7 +105,7 @@ def main(args):
         print(line)
     if reason:
         print(f"sweep: no design point: {reason}")
-    command = f"bridgesizer sweep {sizing._shown(args.design)}" + (f" --fit {args.fit}" if args.fit else "")
+    command = f"bridgesizer sweep {shown(args.design)}" + (f" --fit {args.fit}" if args.fit else "")
     write_text(out_path, to_csv(table_rows, command))
     print(f"sweep: wrote {out_path}")
     return 0

@@ -1,12 +1,11 @@
 """Drawn wiring of switch_leg"""
 
-import json
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from bridgesizer import wiring
 from bridgesizer.errors import KitError
-from bridgesizer.files import write_text
+from bridgesizer.files import write_json
 
 CELL = "switch_leg"
 NM = 1e-3
@@ -449,7 +448,3 @@ def ledger(drawn, values, generated_by="", kit="sky130"):
         "sides": sides,
         "path_ohm": _round(sides["high"]["ohm"] + sides["low"]["ohm"]),
     }
-
-
-def write_json(path, content):
-    return write_text(Path(path), json.dumps(content, indent=2) + "\n")

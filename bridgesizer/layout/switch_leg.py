@@ -13,6 +13,7 @@ from pathlib import Path
 import klayout.db as db
 
 from bridgesizer.errors import BridgeError, DesignError, KitError
+from bridgesizer.files import write_json
 from bridgesizer.kits import get_kit, require_tool
 from bridgesizer.layout import ledger
 
@@ -593,7 +594,7 @@ def build_switch_leg(sizing: dict, out_dir: Path, work_dir: Path, rules: Rules |
         raise
     print(f"switch_leg: wrote {target}")
     if content is not None:
-        ledger.write_json(ledger_path, content)
+        write_json(ledger_path, content)
         sides_text = ", ".join(f"{side} {entry['ohm']:.4f}" for side, entry in content["sides"].items())
         print(f"switch_leg: drawn wiring {sides_text}, path {content['path_ohm']:.4f} ohm; ledger {ledger_path}")
     return target
