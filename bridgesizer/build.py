@@ -38,6 +38,10 @@ def build(design_path: Path, sizing_path: Path, out_root: Path, views=VIEWS) -> 
             print(f"build: schematic and netlist of switch_leg ({kit})", flush=True)
             schematic.write_switch_leg(sizing, staging / "xschem", source=str(sizing_path))
             schematic.netlist(staging / "xschem" / "switch_leg.sch", staging / "cells")
+
+            print(f"build: schematics of the gate drive and netlist of half_bridge ({kit})", flush=True)
+            half_bridge = schematic.write_gate_drive(sizing, staging / "xschem", source=str(sizing_path))
+            schematic.netlist(half_bridge, staging / "cells")
         if "benches" in views:
             from bridgesizer import benches
 

@@ -1,5 +1,6 @@
 """Gate-drive cells of one leg"""
 
+import math
 from dataclasses import dataclass, field
 
 from bridgesizer.errors import DesignError
@@ -147,6 +148,8 @@ def _sizer(table, cell_name, source):
         for key, value in (("nf", nf), ("instances", instances)):
             if isinstance(value, bool) or not isinstance(value, int) or value < 1:
                 raise DesignError(f"{where}: {key} must be a positive whole number, not {value!r}")
+        if not (math.isfinite(finger) and math.isfinite(length)):
+            raise DesignError(f"{where}: finger width and L must be finite, not {finger!r} and {length!r}")
         if finger < 0.42:
             raise DesignError(f"{where}: finger width {finger:g} um is below 0.42 um")
         if length < L_MIN_UM[oxide]:
@@ -159,6 +162,8 @@ def cells(sizing, source="sizing"):
     """The gate-drive cells of one leg, by name, in signal order."""
     try:
         drive = sizing["gate_drive"]
+        if not isinstance(drive, dict):
+            raise TypeError("gate_drive is not a table")
         stages = {side: int(sizing["taper"][side]["stages"]) for side in ("high", "low")}
     except (KeyError, TypeError, ValueError) as error:
         raise DesignError(f"{source}: no gate_drive section or taper stage count ({error})") from None
@@ -170,6 +175,8 @@ def cells(sizing, source="sizing"):
             raise DesignError(f"{source}: gate_drive has no '{name}' cell")
         return _sizer(drive[name], name, source)
 
+    # Refuse sizes that no device takes, such as a renamed device or a longer taper
+
     built = [
         _input_inverters(table("input_inverters")),
         _level_shifter(table("level_shifter")),
@@ -177,6 +184,12 @@ def cells(sizing, source="sizing"):
         _taper("taper_high", stages["high"], table("taper_high")),
         _taper("taper_low", stages["low"], table("taper_low")),
     ]
+    for cell in built:
+        described = {device.name for device in cell.devices}
+        extra = sorted(set(drive[cell.name]) - described)
+        if extra:
+            raise DesignError(f"{source}: gate_drive.{cell.name} sizes {', '.join(extra)}, "
+                              "which the cell does not hold")
     return {cell.name: cell for cell in built}
 
 

@@ -1,5 +1,6 @@
-"""Switch-leg schematic and netlist"""
+"""Schematics and netlists of the switch leg and its gate drive"""
 
+import math
 import os
 import re
 import shutil
@@ -9,6 +10,7 @@ from pathlib import Path
 
 import jinja2
 
+from bridgesizer import gatedrive
 from bridgesizer.files import write_text
 from bridgesizer.errors import BridgeError, DesignError, KitError
 from bridgesizer.kits import get_kit, require_tool
@@ -163,6 +165,382 @@ def write_switch_leg(sizing, out_dir, source="the sizing"):
     return paths[f"{CELL}.sch"]
 
 
+# Gate drive
+
+KIT_SYMBOLS = {model: model.removeprefix("sky130_fd_pr__")
+               for model in (*gatedrive.THICK.values(), *gatedrive.THIN.values())}
+THICK_MODELS = frozenset(gatedrive.THICK.values())
+FET_TERMINALS = {"D": "d", "G": "g", "S": "s", "B": "b"}
+
+SUPPLY_PORTS = ("VDD", "PVDD")
+GROUND_PORTS = ("VSS",)
+PIN_SYMBOLS = {"in": "ipin", "out": "opin", "inout": "iopin"}
+SWITCH_LEG_KINDS = {port: {"ipin": "in", "opin": "out", "iopin": "inout"}[kind]
+                    for port, kind in PORT_KINDS.items()}
+
+CELL_PITCH = 500
+ROW_GAP = 200
+_PIN_BOX = re.compile(r"^B 5 (\S+) (\S+) (\S+) (\S+) \{name=(\S+) dir=(\w+)", re.MULTILINE)
+
+
+def instance_names(device):
+    """Names of a device's instances in the schematic, one per instance."""
+    if device.instances == 1:
+        return [device.name]
+    return [f"{device.name}_{index}" for index in range(device.instances)]
+
+
+def gate_drive_cells(sizing, source="sizing"):
+    """The gate-drive cells of one leg, checked against the sizing they came from."""
+    if not isinstance(sizing, dict) or not isinstance(sizing.get("gate_drive"), dict):
+        raise DesignError(f"{source}: no gate_drive section, or it is not a table of cells")
+    cells = gatedrive.cells(sizing, source)
+    drive = sizing["gate_drive"]
+
+    # refuse sizes that no described device takes
+    unknown = sorted(set(drive) - set(cells))
+    if unknown:
+        raise DesignError(f"{source}: gate_drive holds {', '.join(unknown)}, which is no gate-drive cell "
+                          f"(the cells are {', '.join(cells)})")
+    for cell in cells.values():
+        where = f"{source}: gate_drive.{cell.name}"
+        unused = sorted(set(drive[cell.name]) - {device.name for device in cell.devices})
+        if unused:
+            raise DesignError(f"{where} sizes {', '.join(unused)}, which the cell does not hold")
+
+        # check the description itself
+        for port in cell.ports:
+            if port not in cell.nets():
+                raise DesignError(f"{where}: port {port} reaches no device")
+        names = [name for device in cell.devices for name in instance_names(device)]
+        twice = sorted({name for name in names if names.count(name) > 1})
+        if twice:
+            raise DesignError(f"{where}: instance names {', '.join(twice)} are used twice")
+        for device in cell.devices:
+            if not (math.isfinite(device.finger_w_um) and math.isfinite(device.l_um)):
+                raise DesignError(f"{where}.{device.name}: finger width {device.finger_w_um} um "
+                                  f"and L {device.l_um} um must be finite")
+            if device.model not in KIT_SYMBOLS:
+                raise DesignError(f"{where}.{device.name}: the kit has no symbol for {device.model}")
+            thin = device.model not in THICK_MODELS
+            if thin and (cell.domain != "logic" or "PVDD" in device.terminals().values()):
+                raise DesignError(f"{where}.{device.name}: thin-oxide {device.model} in the PVDD domain")
+    return cells
+
+
+def _cell_kinds(cell):
+    """in, out or inout for each port: a port seen only by gates is an input."""
+    kinds = {}
+    for port in cell.ports:
+        if port in SUPPLY_PORTS or port in GROUND_PORTS:
+            kinds[port] = "inout"
+        elif any(net == port for device in cell.devices
+                 for terminal, net in device.terminals().items() if terminal != "g"):
+            kinds[port] = "out"
+        else:
+            kinds[port] = "in"
+    return kinds
+
+
+def _side(x, y):
+    if abs(x) >= abs(y):
+        return "left" if x < 0 else "right"
+    return "top" if y < 0 else "bottom"
+
+
+def _label(x1, y1, side, net, index):
+    """A short wire out of a pin and the net label at its end."""
+    dx, dy, flip = {"left": (-WIRE, 0, 0), "right": (WIRE, 0, 1),
+                    "top": (0, -2 * WIRE, 1), "bottom": (0, 2 * WIRE, 1)}[side]
+    return {"x1": x1, "y1": y1, "x2": x1 + dx, "y2": y1 + dy, "flip": flip,
+            "net": net, "index": index}
+
+
+def symbol_pins(text):
+    """Pins of an xschem symbol in pinlist order: name, x, y, dir."""
+    pins = []
+    for match in _PIN_BOX.finditer(text):
+        x = (float(match.group(1)) + float(match.group(3))) / 2
+        y = (float(match.group(2)) + float(match.group(4))) / 2
+        x, y = (int(value) if value.is_integer() else round(value, 3) for value in (x, y))
+        pins.append((match.group(5), x, y, match.group(6)))
+    return pins
+
+
+def _symbol_layout(ports, kinds):
+    """Pins of a generic cell symbol: inputs left, outputs right, supplies above, ground below."""
+    sides = {"left": [], "right": [], "top": [], "bottom": []}
+    for port in ports:
+        if port in GROUND_PORTS:
+            sides["bottom"].append(port)
+        elif port in SUPPLY_PORTS:
+            sides["top"].append(port)
+        else:
+            sides["left" if kinds[port] == "in" else "right"].append(port)
+    rows = max(len(sides["left"]), len(sides["right"]), 1)
+    box = {"x": max(100, 40 * max(len(sides["top"]), len(sides["bottom"]))), "y": max(60, 20 * rows + 20)}
+
+    pins = {}
+    for side, names in sides.items():
+        step = 40 if side in ("left", "right") else 80
+        for index, name in enumerate(names):
+            offset = round((index - (len(names) - 1) / 2) * step)
+            edge_x, edge_y = {"left": (-box["x"], offset), "right": (box["x"], offset),
+                              "top": (offset, -box["y"]), "bottom": (offset, box["y"])}[side]
+            x, y = {"left": (edge_x - WIRE, edge_y), "right": (edge_x + WIRE, edge_y),
+                    "top": (edge_x, edge_y - WIRE), "bottom": (edge_x, edge_y + WIRE)}[side]
+            text_x, text_y, text_flip = {"left": (edge_x + 5, edge_y - 6, 0), "right": (edge_x - 5, edge_y - 6, 1),
+                                         "top": (edge_x + 4, edge_y + 4, 0),
+                                         "bottom": (edge_x + 4, edge_y - 18, 0)}[side]
+            pins[name] = {"name": name, "dir": kinds[name], "x": x, "y": y, "edge_x": edge_x, "edge_y": edge_y,
+                          "text_x": text_x, "text_y": text_y, "text_flip": text_flip}
+    return box, [pins[port] for port in ports]
+
+
+def _ports(ports, kinds, x, y):
+    return [{"name": name, "kind": PIN_SYMBOLS[kinds[name]], "x": x, "y": y + 40 * index}
+            for index, name in enumerate(ports)]
+
+
+def _cell_schematic(cell):
+    """Devices of a cell in columns by role, pfets above nfets, a label on every pin."""
+    groups = {}
+    for device in cell.devices:
+        groups.setdefault(device.role, []).append(device)
+    devices, texts = [], []
+    column = 0
+    label = 0
+    for role, members in groups.items():
+        rows = {"pfet": [], "nfet": []}
+        for device in members:
+            rows[device.kind] += [(name, device) for name in instance_names(device)]
+        if role:
+            texts.append({"text": role.replace("_", " "), "x": column * PITCH - 40, "y": PFET_ROW - 90,
+                          "size": 0.4})
+        for kind, row in rows.items():
+            pin_offsets = SIDES[kind]["pins"]
+            for offset, (name, device) in enumerate(row):
+                x, y = (column + offset) * PITCH, PFET_ROW if kind == "pfet" else NFET_ROW
+                pins = []
+                for pin, (dx, dy) in pin_offsets.items():
+                    net = device.terminals()[FET_TERMINALS[pin]]
+                    pins.append(_label(x + dx, y + dy, "left" if pin == "G" else "right", net, label))
+                    label += 1
+                devices.append({"fet": True, "name": name, "symbol": KIT_SYMBOLS[device.model], "x": x, "y": y,
+                                "l": format_um(device.l_um), "w": format_um(device.w_um), "nf": device.nf,
+                                "pins": pins})
+        column += max(len(rows["pfet"]), len(rows["nfet"]))
+    return devices, texts
+
+
+def _half_bridge_schematic(instances, symbols, kinds):
+    """Subcell instances in columns by signal order, a label on every pin."""
+    driven = {}
+    for instance in instances:
+        for port, net in instance.nets.items():
+            if kinds[instance.cell][port] == "out":
+                driven.setdefault(net, set()).add(instance.name)
+
+    # place each cell one column after the cells that drive its inputs
+    column = {instance.name: 0 for instance in instances}
+    for _ in instances:
+        for instance in instances:
+            drivers = [driver for port, net in instance.nets.items() if kinds[instance.cell][port] == "in"
+                       for driver in driven.get(net, ()) if driver != instance.name]
+            column[instance.name] = max([0] + [column[driver] + 1 for driver in drivers])
+
+    devices = []
+    label = 0
+    heights = {}
+    for instance in instances:
+        pins = symbols[instance.cell]
+        x = column[instance.name] * CELL_PITCH
+        y = heights.get(x, 0)
+        heights[x] = y + max(pin_y for *_, pin_y, _ in pins) - min(pin_y for *_, pin_y, _ in pins) + ROW_GAP
+        wires = []
+        for name, pin_x, pin_y, _ in pins:
+            wires.append(_label(round(x + pin_x), round(y + pin_y), _side(pin_x, pin_y), instance.nets[name], label))
+            label += 1
+        devices.append({"fet": False, "name": instance.name, "symbol": instance.cell, "x": x, "y": y,
+                        "pins": wires})
+    return devices
+
+
+def render_gate_drive(sizing, source="the sizing"):
+    """Symbols and schematics of every gate-drive cell and of half_bridge, by file name."""
+    cells = gate_drive_cells(sizing, source)
+    environment = _templates()
+    files = {}
+
+    # gate-drive cells
+    kinds = {CELL: SWITCH_LEG_KINDS}
+    symbols = {CELL: symbol_pins(environment.get_template("switch_leg.sym.j2").render(source=source))}
+    for cell in cells.values():
+        kinds[cell.name] = _cell_kinds(cell)
+        box, pins = _symbol_layout(cell.ports, kinds[cell.name])
+        files[f"{cell.name}.sym"] = environment.get_template("cell.sym.j2").render(
+            source=source, box=box, pins=pins)
+        symbols[cell.name] = symbol_pins(files[f"{cell.name}.sym"])
+        devices, texts = _cell_schematic(cell)
+        files[f"{cell.name}.sch"] = environment.get_template("cell.sch.j2").render(
+            source=source, texts=texts, devices=devices,
+            ports=_ports(cell.ports, kinds[cell.name], -2 * PITCH, PFET_ROW))
+
+    # half bridge
+    instances = gatedrive.half_bridge_instances()
+    top = gatedrive.HALF_BRIDGE
+    for instance in instances:
+        if instance.cell not in kinds:
+            raise DesignError(f"{top}: instance {instance.name} is of {instance.cell}, which is no cell")
+        ports = [name for name, *_ in symbols[instance.cell]]
+        if sorted(instance.nets) != sorted(ports):
+            raise DesignError(f"{top}: instance {instance.name} connects {', '.join(instance.nets)}, "
+                              f"but {instance.cell} has ports {', '.join(ports)}")
+    top_kinds = {}
+    for port in gatedrive.HALF_BRIDGE_PORTS:
+        seen = {kinds[instance.cell][name] for instance in instances
+                for name, net in instance.nets.items() if net == port}
+        if not seen:
+            raise DesignError(f"{top}: port {port} reaches no instance")
+        if port in SUPPLY_PORTS or port in GROUND_PORTS or "inout" in seen:
+            top_kinds[port] = "inout"
+        else:
+            top_kinds[port] = "out" if "out" in seen else "in"
+    box, pins = _symbol_layout(gatedrive.HALF_BRIDGE_PORTS, top_kinds)
+    files[f"{top}.sym"] = environment.get_template("cell.sym.j2").render(source=source, box=box, pins=pins)
+    files[f"{top}.sch"] = environment.get_template("cell.sch.j2").render(
+        source=source, texts=[], devices=_half_bridge_schematic(instances, symbols, kinds),
+        ports=_ports(gatedrive.HALF_BRIDGE_PORTS, top_kinds, -CELL_PITCH, 0))
+    return files
+
+
+def write_gate_drive(sizing, out_dir, source="the sizing"):
+    """Write the gate-drive cells' and half_bridge's .sym and .sch into out_dir; returns half_bridge.sch."""
+    files = render_gate_drive(sizing, source)
+    paths = {name: write_text(Path(out_dir) / name, text) for name, text in files.items()}
+    return paths[f"{gatedrive.HALF_BRIDGE}.sch"]
+
+
+def subcircuits(text):
+    """Each .subckt of a netlist by name: its ports, its lines and whether an .ends closes it."""
+    found = {}
+    current = None
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1:
+            current = words[1]
+            found[current] = {"ports": words[2:], "lines": [], "ends": False}
+        elif keyword == ".ends" and current is not None:
+            found[current]["ends"] = True
+            current = None
+        elif current is not None:
+            found[current]["lines"].append(line)
+    return found
+
+
+def _instances(lines):
+    """Subcircuit instances among a subcircuit's lines: name, nets, cell."""
+    found = []
+    for line in lines:
+        words = line.split()
+        if len(words) > 2 and words[0][0] in "xX" and not any("=" in word for word in words):
+            found.append((words[0], words[1:-1], words[-1]))
+    return found
+
+
+def flat_devices(text, top):
+    """Devices of top's netlist with the hierarchy expanded: path name, d g s b nets, model."""
+    found = subcircuits(text)
+    devices = []
+
+    def expand(cell, nets, prefix, depth):
+        if cell not in found or depth > len(found):
+            raise NetlistError(f"cannot expand {prefix or top}: no .subckt {cell}, or it holds itself")
+        mapping = dict(zip(found[cell]["ports"], nets))
+        for line in found[cell]["lines"]:
+            words = line.split()
+            if not words or words[0][0] not in "xX":
+                continue
+            local = [mapping.get(net, prefix + net) for net in words[1:]]
+            if any("=" in word for word in words):
+                devices.append((prefix + words[0], local[:4], words[5]))
+            else:
+                expand(words[-1], local[:-1], f"{prefix}{words[0]}.", depth + 1)
+
+    expand(top, found[top]["ports"] if top in found else [], "", 0)
+    return devices
+
+
+def thin_devices_on_pvdd(text, top, rails=("VDD", "VSS")):
+    """Devices that are not thick oxide and have a terminal on a net that PVDD reaches through channels."""
+    devices = flat_devices(text, top)
+    reached = {"PVDD"}
+    grown = True
+    while grown:
+        grown = False
+        for _, (drain, _, source, _), _ in devices:
+            for near, far in ((drain, source), (source, drain)):
+                if near in reached and far not in reached and far not in rails:
+                    reached.add(far)
+                    grown = True
+    return [(name, model, sorted(reached & set(nets))) for name, nets, model in devices
+            if model not in THICK_MODELS and reached & set(nets)]
+
+
+def _expected_ports(name, sch):
+    fixed = {CELL: list(PORTS), gatedrive.HALF_BRIDGE: list(gatedrive.HALF_BRIDGE_PORTS)}
+    if name in fixed:
+        return fixed[name]
+    symbol = Path(sch).parent / f"{name}.sym"
+    if not symbol.is_file():
+        raise NetlistError(f"{sch}: .subckt {name} has no symbol {symbol.name} beside the schematic")
+    return [pin for pin, *_ in symbol_pins(symbol.read_text())]
+
+
+def _check_hierarchy(text, cell, sch):
+    """Hold every subcircuit to its symbol's ports and every instance to a defined subcircuit."""
+    found = subcircuits(text)
+    for name, body in found.items():
+        if not body["ends"]:
+            raise NetlistError(f"{sch}: .subckt {name} has no .ends")
+        expected = _expected_ports(name, sch)
+        if body["ports"] != expected:
+            raise NetlistError(
+                f"{sch}: .subckt {name} has ports '{' '.join(body['ports'])}', not '{' '.join(expected)}'")
+        for instance, nets, subcell in _instances(body["lines"]):
+            if subcell not in found:
+                raise NetlistError(f"{sch}: {name} holds {instance} of {subcell}, which the netlist does not define")
+            if len(nets) != len(found[subcell]["ports"]):
+                raise NetlistError(f"{sch}: {name}.{instance} has {len(nets)} nets for the "
+                                   f"{len(found[subcell]['ports'])} ports of {subcell}")
+
+    # keep thin oxide off every net that PVDD reaches
+    if "PVDD" in found[cell]["ports"]:
+        exposed = thin_devices_on_pvdd(text, cell)
+        if exposed:
+            raise NetlistError(f"{sch}: " + "; ".join(
+                f"{name} ({model}) is on {', '.join(nets)}, which PVDD reaches" for name, model, nets in exposed))
+
+    # hold half_bridge's instances to the description
+    if cell == gatedrive.HALF_BRIDGE:
+        held = {instance: (nets, subcell) for instance, nets, subcell in _instances(found[cell]["lines"])}
+        described = {instance.name: instance for instance in gatedrive.half_bridge_instances()}
+        if sorted(held) != sorted(described):
+            raise NetlistError(f"{sch}: {cell} holds {', '.join(sorted(held))}, "
+                               f"not {', '.join(sorted(described))}")
+        for name, instance in described.items():
+            nets, subcell = held[name]
+            if subcell != instance.cell:
+                raise NetlistError(f"{sch}: {name} is of {subcell}, not {instance.cell}")
+            expected = [instance.nets.get(port, "?") for port in found[subcell]["ports"]]
+            if nets != expected:
+                raise NetlistError(f"{sch}: {name} is '{' '.join(nets)} {subcell}', "
+                                   f"not '{' '.join(expected)} {instance.cell}'")
+
+
 def _clean_netlist(text, cell, sch):
     """Check xschem's netlist of cell and drop the machine's paths from it."""
     ports = " ".join(PORTS) if cell == CELL else None
@@ -178,8 +556,11 @@ def _clean_netlist(text, cell, sch):
     if missing:
         names = ", ".join(f"{symbol} (instance {instance})" for instance, symbol in missing)
         raise NetlistError(f"{sch}: xschem found no symbol for {names}")
-    lines = [f"** sch_path: {Path(sch).name}" if line.startswith("** sch_path:") else line
-             for line in text.splitlines()]
+    _check_hierarchy(text, cell, sch)
+
+    # keep file names only, so that no machine path is written
+    lines = [re.sub(r"^(\*\* (?:sch|sym)_path: )(.*)$", lambda match: match.group(1) + Path(match.group(2)).name,
+                    line) for line in text.splitlines()]
     title = f"* {cell}: generated by bridgesizer build from {Path(sch).name} with xschem; do not edit"
     return "\n".join([title] + lines) + "\n"
 

@@ -1,14 +1,19 @@
-"""Switch-leg schematic and netlist"""
+"""Schematics and netlists of the switch leg and its gate drive"""
 
 import copy
+import dataclasses
 import os
 import re
 import stat
+from pathlib import Path
 
 import pytest
 
-from bridgesizer import schematic
+from bridgesizer import gatedrive, schematic, spice
 from bridgesizer.errors import DesignError, KitError, ToolMissing
+from bridgesizer.kits import get_kit
+
+REPO = Path(__file__).parents[1]
 
 SIZING = {
     "switch_leg": {
@@ -170,3 +175,447 @@ def test_kit_without_xschem_setup_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
     with pytest.raises(KitError, match="no xschemrc"):
         schematic.netlist(sch, tmp_path / "cells")
+
+
+# Gate drive
+
+GATE_DRIVE_DEVICES = {
+    "input_inverters": "MP1 MN1 MP2 MN2",
+    "level_shifter": "MN1 MN2 MP1 MP2 MP3 MN3",
+    "non_overlap": "MPA1 MPA2 MNA1 MNA2 MPO1 MPO2 MNO1 MNO2 MPH MNH MPL MNL "
+                   "MPTH MNTH MCH MPFL MNFL MPTL MNTL MCL MPFH MNFH",
+    "taper_high": "MP1 MN1 MP2 MN2 MP3 MN3 MP4 MN4",
+    "taper_low": "MP1 MN1 MP2 MN2 MP3 MN3 MP4 MN4",
+}
+
+
+def gate_drive_sizing():
+    sizing = copy.deepcopy(SIZING)
+    sizing["taper"] = {"high": {"stages": 4}, "low": {"stages": 4}}
+    drive = {}
+    for cell, names in GATE_DRIVE_DEVICES.items():
+        length = 0.15 if cell == "input_inverters" else 0.5
+        drive[cell] = {name: {"finger_w_um": 1.0 + 0.5 * index, "l_um": length, "nf": 1, "instances": 1}
+                       for index, name in enumerate(names.split())}
+    drive["level_shifter"]["MN1"]["finger_w_um"] = drive["level_shifter"]["MN2"]["finger_w_um"] = 10.0
+    drive["level_shifter"]["MP1"].update(finger_w_um=1.0, l_um=1.0)
+    drive["level_shifter"]["MP2"].update(finger_w_um=1.0, l_um=1.0)
+    drive["non_overlap"]["MPTH"].update(finger_w_um=0.42, l_um=4.0)
+    drive["non_overlap"]["MNTL"].update(finger_w_um=0.42, l_um=4.0)
+    drive["taper_high"]["MP4"].update(finger_w_um=12.5, nf=4, instances=3)
+    drive["taper_high"]["MN4"].update(finger_w_um=10.25, nf=2, instances=2)
+    drive["taper_low"]["MP4"].update(nf=6, instances=2)
+    sizing["gate_drive"] = drive
+    return sizing
+
+
+def described(sizing):
+    """Every device instance of every cell as the sizing and the description give it."""
+    drive = sizing["gate_drive"]
+    devices = {}
+    for cell in gatedrive.cells(sizing).values():
+        devices[cell.name] = {}
+        for device in cell.devices:
+            size = drive[cell.name][device.name]
+            width = schematic.format_um(size["finger_w_um"] * size["nf"])
+            for name in schematic.instance_names(device):
+                devices[cell.name][name] = {
+                    "model": device.model, "nets": [device.d, device.g, device.s, device.b],
+                    "w": width, "l": schematic.format_um(size["l_um"]), "nf": str(size["nf"])}
+    return devices
+
+
+def read_schematic(path, symbol_folder):
+    """Instances of an xschem schematic with the net on each symbol pin, found by geometry."""
+    text = path.read_text()
+    wires = {(float(x1), float(y1)): net
+             for x1, y1, _, _, net in re.findall(r"^N (\S+) (\S+) (\S+) (\S+) \{lab=(\S+)\}$", text, re.MULTILINE)}
+    labels = {(float(x), float(y)): net
+              for x, y, net in re.findall(r"^C \{devices/lab_pin\.sym\} (\S+) (\S+) \S+ \S+ \{.*lab=(\S+)\}$",
+                                          text, re.MULTILINE)}
+    ends = {(float(x2), float(y2)): net
+            for _, _, x2, y2, net in re.findall(r"^N (\S+) (\S+) (\S+) (\S+) \{lab=(\S+)\}$", text, re.MULTILINE)}
+    assert ends == labels, f"{path.name}: a wire ends without its label"
+    instances = {}
+    for symbol, x, y, body in re.findall(r"^C \{((?!devices/)[^}]+)\.sym\} (\S+) (\S+) 0 0 \{(.*?)\}$",
+                                         text, re.MULTILINE | re.DOTALL):
+        properties = dict(re.findall(r"(\w+)=(\"[^\"]*\"|\S+)", body))
+        pins = schematic.symbol_pins((symbol_folder(symbol) / f"{Path(symbol).name}.sym").read_text())
+        nets = [wires.get((float(x) + pin_x, float(y) + pin_y)) for _, pin_x, pin_y, _ in pins]
+        instances[properties["name"]] = {"symbol": symbol, "x": float(x), "y": float(y),
+                                         "pins": [pin for pin, *_ in pins], "nets": nets, **properties}
+    return text, instances
+
+
+def kit_symbols(symbol):
+    return get_kit("sky130").xschemrc.parent / "sky130_fd_pr"
+
+
+@pytest.fixture
+def gate_drive_views(tmp_path):
+    sizing = gate_drive_sizing()
+    folder = tmp_path / "xschem"
+    schematic.write_switch_leg(sizing, folder)
+    schematic.write_gate_drive(sizing, folder)
+    return sizing, folder
+
+
+def test_gate_drive_writes_every_symbol_and_schematic(gate_drive_views):
+    print("schematic: gate-drive cells and half_bridge written")
+    _, folder = gate_drive_views
+    names = sorted(path.name for path in folder.iterdir())
+    cells = [*GATE_DRIVE_DEVICES, "half_bridge", "switch_leg"]
+    assert names == sorted(f"{cell}.{kind}" for cell in cells for kind in ("sch", "sym"))
+    for name in names:
+        text = (folder / name).read_text()
+        assert text.startswith("v {xschem version=")
+        assert "Generated by bridgesizer build" in text.splitlines()[1]
+
+
+@pytest.mark.parametrize("cell", sorted(GATE_DRIVE_DEVICES))
+def test_cell_schematic_holds_one_device_per_instance(gate_drive_views, cell):
+    sizing, folder = gate_drive_views
+    expected = described(sizing)[cell]
+    print(f"schematic: {cell}, {len(expected)} device instances")
+    text, instances = read_schematic(folder / f"{cell}.sch", kit_symbols)
+    assert sorted(instances) == sorted(expected)
+    for name, device in expected.items():
+        found = instances[name]
+        assert found["symbol"] == "sky130_fd_pr/" + device["model"].removeprefix("sky130_fd_pr__")
+        assert found["model"] == device["model"].removeprefix("sky130_fd_pr__")
+        assert found["pins"] == ["D", "G", "S", "B"]
+        assert found["nets"] == device["nets"], name
+        assert (found["W"], found["L"], found["nf"]) == (device["w"], device["l"], device["nf"]), name
+        assert found["mult"] == "1" and found["spiceprefix"] == "X"
+        for key in ("ad", "as", "pd", "ps", "nrd", "nrs", "sa", "sb", "sd"):
+            assert key in found, f"{name} lacks {key}"
+    assert "m=" not in text.replace("mult=1", "")
+    assert len(re.findall(r"^C \{devices/lab_pin\.sym\}", text, re.MULTILINE)) == 4 * len(expected)
+    ports = re.findall(r"^C \{devices/(i|o|io)pin\.sym\} .*lab=(\w+)\}$", text, re.MULTILINE)
+    assert [port for _, port in ports] == list(gatedrive.cells(sizing)[cell].ports)
+
+
+@pytest.mark.parametrize("cell", sorted(GATE_DRIVE_DEVICES))
+def test_cell_devices_stand_in_role_columns(gate_drive_views, cell):
+    sizing, folder = gate_drive_views
+    _, instances = read_schematic(folder / f"{cell}.sch", kit_symbols)
+    roles = {name: device.role for device in gatedrive.cells(sizing)[cell].devices
+             for name in schematic.instance_names(device)}
+    pfets = [found["y"] for found in instances.values() if found["model"].startswith("pfet")]
+    nfets = [found["y"] for found in instances.values() if found["model"].startswith("nfet")]
+    assert max(pfets, default=-1e9) < min(nfets, default=1e9)
+    spans = {}
+    for name, found in instances.items():
+        low, high = spans.get(roles[name], (found["x"], found["x"]))
+        spans[roles[name]] = (min(low, found["x"]), max(high, found["x"]))
+    ordered = sorted(spans.values())
+    print(f"schematic: {cell} has {len(spans)} role columns")
+    assert all(left[1] < right[0] for left, right in zip(ordered, ordered[1:]))
+
+
+@pytest.mark.parametrize("cell, pins", [
+    ("input_inverters", "IN:in INN:out INP:out VDD:inout VSS:inout"),
+    ("level_shifter", "INP:in INN:in S:out PVDD:inout VSS:inout"),
+    ("non_overlap", "S:in NH:out NL:out PVDD:inout VSS:inout"),
+    ("taper_high", "IN:in OUT:out PVDD:inout VSS:inout"),
+    ("taper_low", "IN:in OUT:out PVDD:inout VSS:inout"),
+    ("half_bridge", "IN:in OUT:inout VDD:inout PVDD:inout VSS:inout"),
+])
+def test_cell_symbol_pins_in_port_order(gate_drive_views, cell, pins):
+    sizing, folder = gate_drive_views
+    text = (folder / f"{cell}.sym").read_text()
+    assert " ".join(f"{name}:{direction}" for name, _, _, direction in schematic.symbol_pins(text)) == pins
+    ports = gatedrive.HALF_BRIDGE_PORTS if cell == "half_bridge" else gatedrive.cells(sizing)[cell].ports
+    assert [pin.split(":")[0] for pin in pins.split()] == list(ports)
+    assert "type=subcircuit" in text
+
+
+def test_half_bridge_schematic_wires_each_cell_once(gate_drive_views):
+    print("schematic: half_bridge instances and their nets")
+    _, folder = gate_drive_views
+    text, instances = read_schematic(folder / "half_bridge.sch", lambda symbol: folder)
+    wanted = {instance.name: instance for instance in gatedrive.half_bridge_instances()}
+    assert sorted(instances) == sorted(wanted)
+    assert sorted(found["symbol"] for found in instances.values()) == sorted(
+        [*GATE_DRIVE_DEVICES, "switch_leg"])
+    for name, instance in wanted.items():
+        found = instances[name]
+        assert found["symbol"] == instance.cell
+        assert dict(zip(found["pins"], found["nets"])) == instance.nets
+    ports = re.findall(r"^C \{devices/(i?o?pin)\.sym\} .*lab=(\w+)\}$", text, re.MULTILINE)
+    assert ports == [("ipin", "IN"), ("iopin", "OUT"), ("iopin", "VDD"), ("iopin", "PVDD"), ("iopin", "VSS")]
+
+
+def change(path, value):
+    def apply(sizing):
+        *keys, last = path.split(".")
+        table = sizing
+        for key in keys:
+            table = table[key]
+        if value is DELETE:
+            del table[last]
+        else:
+            table[last] = value
+    return apply
+
+
+DELETE = object()
+
+
+@pytest.mark.parametrize("edit, message", [
+    (change("gate_drive", DELETE), "no gate_drive section"),
+    (change("gate_drive", []), "no gate_drive section"),
+    (change("gate_drive.level_shifter", DELETE), "gate_drive has no 'level_shifter' cell"),
+    (change("gate_drive.non_overlap.MCH", DELETE), "gate_drive.non_overlap.MCH lacks or garbles"),
+    (change("gate_drive.non_overlap.MNA1.finger_w_um", "wide"), "gate_drive.non_overlap.MNA1 lacks or garbles"),
+    (change("gate_drive.taper_high.MN2", "MN2"), "gate_drive.taper_high.MN2 lacks or garbles"),
+    (change("gate_drive.taper_high.MN2.nf", 0), "nf must be a positive whole number"),
+    (change("gate_drive.taper_low.MP4.instances", 1.5), "instances must be a positive whole number"),
+    (change("gate_drive.taper_low.MP4.instances", True), "instances must be a positive whole number"),
+    (change("gate_drive.input_inverters.MN1.l_um", 0.149), "below the kit's 0.15 um"),
+    (change("gate_drive.level_shifter.MP3.l_um", 0.499), "below the kit's 0.5 um"),
+    (change("gate_drive.level_shifter.MN3.finger_w_um", 0.419), "below 0.42 um"),
+    (change("gate_drive.non_overlap.MPH.finger_w_um", float("nan")), "must be finite"),
+    (change("gate_drive.non_overlap.MCL.l_um", float("inf")), "must be finite"),
+    (change("gate_drive.taper_mid", {}), "gate_drive holds taper_mid, which is no gate-drive cell"),
+    (change("gate_drive.taper_high.MP5", {"finger_w_um": 1.0, "l_um": 0.5}),
+     "gate_drive.taper_high sizes MP5, which the cell does not hold"),
+    (change("taper.high.stages", 5), "one even stage count"),
+    (change("taper.low.stages", 6), "one even stage count"),
+    (change("taper", DELETE), "taper stage count"),
+])
+def test_garbled_gate_drive_is_refused(tmp_path, edit, message):
+    sizing = gate_drive_sizing()
+    edit(sizing)
+    print(f"schematic: garbled gate_drive, expecting '{message}'")
+    with pytest.raises(DesignError, match=message):
+        schematic.write_gate_drive(sizing, tmp_path / "xschem", source="case.json")
+    assert not (tmp_path / "xschem").exists()
+
+
+def test_gate_drive_limits_themselves_pass(tmp_path):
+    sizing = gate_drive_sizing()
+    sizing["gate_drive"]["input_inverters"]["MN1"]["l_um"] = 0.15
+    sizing["gate_drive"]["level_shifter"]["MN3"].update(finger_w_um=0.42, l_um=0.5)
+    schematic.write_gate_drive(sizing, tmp_path)
+    assert "W=0.42\n" in (tmp_path / "level_shifter.sch").read_text()
+
+
+def described_cells(monkeypatch, edit):
+    """Replace the description of one cell for a test."""
+    original = gatedrive.cells
+
+    def cells(sizing, source="sizing"):
+        built = original(sizing, source)
+        built.update(edit(built))
+        return built
+    monkeypatch.setattr(gatedrive, "cells", cells)
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda cells: {"level_shifter": dataclasses.replace(cells["level_shifter"], devices=tuple(
+        dataclasses.replace(device, oxide="thin") if device.name == "MN3" else device
+        for device in cells["level_shifter"].devices))},
+     r"level_shifter.MN3: thin-oxide sky130_fd_pr__nfet_01v8 in the PVDD domain"),
+    (lambda cells: {"input_inverters": dataclasses.replace(cells["input_inverters"], devices=tuple(
+        dataclasses.replace(device, s="PVDD") if device.name == "MP2" else device
+        for device in cells["input_inverters"].devices))},
+     r"input_inverters.MP2: thin-oxide sky130_fd_pr__pfet_01v8 in the PVDD domain"),
+    (lambda cells: {"taper_low": dataclasses.replace(cells["taper_low"], ports=("IN", "OUT", "EN", "PVDD", "VSS"))},
+     "taper_low: port EN reaches no device"),
+    (lambda cells: {"taper_high": dataclasses.replace(cells["taper_high"], devices=cells["taper_high"].devices + (
+        dataclasses.replace(cells["taper_high"].devices[0], name="MP4_1"),))},
+     "taper_high: instance names MP4_1 are used twice"),
+])
+def test_inconsistent_description_is_refused(tmp_path, monkeypatch, edit, message):
+    described_cells(monkeypatch, edit)
+    with pytest.raises(DesignError, match=message):
+        schematic.write_gate_drive(gate_drive_sizing(), tmp_path / "xschem")
+    assert not (tmp_path / "xschem").exists()
+
+
+def test_device_without_kit_symbol_is_refused(tmp_path, monkeypatch):
+    monkeypatch.delitem(schematic.KIT_SYMBOLS, "sky130_fd_pr__pfet_01v8")
+    with pytest.raises(DesignError, match="input_inverters.MP1: the kit has no symbol for sky130_fd_pr__pfet_01v8"):
+        schematic.write_gate_drive(gate_drive_sizing(), tmp_path / "xschem")
+
+
+@pytest.mark.parametrize("instances, message", [
+    (lambda found: found[:-1] + (gatedrive.Instance("xsw", "switch_bank", {}),), "xsw is of switch_bank, which is no cell"),
+    (lambda found: found[:3] + (gatedrive.Instance("xth", "taper_high", {"IN": "NH", "OUT": "GH", "VSS": "VSS"}),)
+     + found[4:], "xth connects IN, OUT, VSS, but taper_high has ports IN, OUT, PVDD, VSS"),
+    (lambda found: found[1:], "port IN reaches no instance"),
+])
+def test_inconsistent_half_bridge_is_refused(tmp_path, monkeypatch, instances, message):
+    found = gatedrive.half_bridge_instances()
+    monkeypatch.setattr(gatedrive, "half_bridge_instances", lambda: instances(found))
+    with pytest.raises(DesignError, match=message):
+        schematic.write_gate_drive(gate_drive_sizing(), tmp_path / "xschem")
+
+
+def netlist_lines(text):
+    """Subcircuits of a netlist with their device or instance lines, comments dropped."""
+    return {name: [line for line in body["lines"] if line.strip() and not line.startswith("*")]
+            for name, body in schematic.subcircuits(text).items()}
+
+
+def test_half_bridge_netlist_holds_every_subcircuit(gate_drive_views, tmp_path, empty_home):
+    print("schematic: xschem netlist of half_bridge and its cells")
+    sizing, folder = gate_drive_views
+    spice_path = schematic.netlist(folder / "half_bridge.sch", tmp_path / "cells")
+    text = spice_path.read_text()
+    assert text.startswith("* half_bridge: generated by bridgesizer build")
+    headers = re.findall(r"^\.subckt (\S+) (.*)$", text, re.MULTILINE)
+    print("\n".join(f".subckt {name} {ports}" for name, ports in headers))
+    cells = gatedrive.cells(sizing)
+    assert headers[0] == ("half_bridge", "IN OUT VDD PVDD VSS")
+    wanted = {name: " ".join(cell.ports) for name, cell in cells.items()}
+    wanted["switch_leg"] = "GH GL OUT PVDD VSS"
+    assert dict(headers[1:]) == wanted and len(headers) == 1 + len(wanted)
+    assert len(re.findall(r"^\.ends$", text, re.MULTILINE)) == len(headers)
+
+    # every device instance once, with its nets and size
+    found = netlist_lines(text)
+    for cell, devices in described(sizing).items():
+        lines = sorted(found[cell])
+        wanted_lines = sorted(f"X{name} {' '.join(device['nets'])} {device['model']} L={device['l']} "
+                              f"W={device['w']} nf={device['nf']} m=1" for name, device in devices.items())
+        assert lines == wanted_lines, cell
+    ports = {name: cell.ports for name, cell in cells.items()} | {"switch_leg": schematic.PORTS}
+    assert sorted(found["half_bridge"]) == sorted(
+        f"{instance.name} {' '.join(instance.nets[port] for port in ports[instance.cell])} {instance.cell}"
+        for instance in gatedrive.half_bridge_instances())
+    assert str(tmp_path) not in text
+    assert [path.name for path in (tmp_path / "cells").iterdir()] == ["half_bridge.spice"]
+    assert schematic.thin_devices_on_pvdd(text, "half_bridge") == []
+    thin = [name for name, _, model in schematic.flat_devices(text, "half_bridge") if model.endswith("01v8")]
+    assert thin == ["xin.XMP1", "xin.XMP2", "xin.XMN1", "xin.XMN2"]
+
+
+def test_half_bridge_without_switch_leg_fails(tmp_path, empty_home):
+    sch = schematic.write_gate_drive(gate_drive_sizing(), tmp_path / "xschem")
+    with pytest.raises(schematic.NetlistError, match=r"no symbol for switch_leg \(instance xsw\)"):
+        schematic.netlist(sch, tmp_path / "cells")
+    assert list((tmp_path / "cells").iterdir()) == []
+
+
+def test_committed_switch_leg_netlist_is_unchanged(tmp_path, empty_home):
+    print("schematic: committed switch_leg schematic netlisted again")
+    spice_path = schematic.netlist(REPO / "xschem" / "sky130" / "switch_leg.sch", tmp_path)
+    assert spice_path.read_text() == (REPO / "cells" / "sky130" / "switch_leg.spice").read_text()
+
+
+def test_half_bridge_operating_points(gate_drive_views, tmp_path, empty_home):
+    print("schematic: ngspice operating points of half_bridge, IN low then high, tt")
+    _, folder = gate_drive_views
+    netlist = schematic.netlist(folder / "half_bridge.sch", tmp_path / "cells")
+    states = {"low": 0, "high": 1.8}
+    measures = "\n".join(f"alter vin dc = {volts}\nop\n" + "\n".join(
+        f'echo "{state}_{node} = $&v({probe})"' for node, probe in
+        (("out", "out"), ("gh", "xleg.gh"), ("gl", "xleg.gl"))) for state, volts in states.items())
+    deck = f"""* half_bridge operating points at tt
+.lib "{get_kit('sky130').model_lib}" tt
+.include "{netlist}"
+.temp 27
+vvdd vdd 0 1.8
+vpvdd pvdd 0 3.3
+vvss vss 0 0
+vin in 0 0
+vmid mid 0 1.65
+rload out mid 1k
+xleg in out vdd pvdd vss half_bridge
+.control
+{measures}
+.endc
+.end
+"""
+    names = [f"{state}_{node}" for state in states for node in ("out", "gh", "gl")]
+    figures = spice.run(deck, tmp_path, "half_bridge_op", names)
+    print(" ".join(f"{name} = {figures[name]:.4g}" for name in names))
+    assert figures["low_gh"] > 3.29 and figures["low_gl"] > 3.29 and figures["low_out"] < 0.05
+    assert figures["high_gh"] < 0.01 and figures["high_gl"] < 0.01 and figures["high_out"] > 3.25
+
+
+# A netlist of the described half bridge, in the form xschem writes it
+def described_netlist(sizing):
+    lines = [".subckt half_bridge IN OUT VDD PVDD VSS"]
+    cells = gatedrive.cells(sizing)
+    ports = {name: cell.ports for name, cell in cells.items()}
+    ports["switch_leg"] = schematic.PORTS
+    for instance in gatedrive.half_bridge_instances():
+        lines.append(f"{instance.name} {' '.join(instance.nets[port] for port in ports[instance.cell])} "
+                     f"{instance.cell}")
+    lines.append(".ends")
+    for cell, devices in described(sizing).items():
+        lines.append(f".subckt {cell} {' '.join(ports[cell])}")
+        lines += [f"X{name} {' '.join(device['nets'])} {device['model']} L={device['l']} W={device['w']} "
+                  f"nf={device['nf']} m=1" for name, device in devices.items()]
+        lines.append(".ends")
+    lines += [".subckt switch_leg GH GL OUT PVDD VSS",
+              "XMP0 OUT GH PVDD PVDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=1008 nf=36 m=1",
+              "XMN0 OUT GL VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.6 W=82 nf=4 m=1", ".ends"]
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (None, None, None),
+    (".subckt taper_high IN OUT PVDD VSS", ".subckt taper_high OUT IN PVDD VSS",
+     "subckt taper_high has ports 'OUT IN PVDD VSS', not 'IN OUT PVDD VSS'"),
+    (".subckt half_bridge IN OUT VDD PVDD VSS", ".subckt half_bridge IN OUT PVDD VDD VSS",
+     "subckt half_bridge has ports 'IN OUT PVDD VDD VSS', not 'IN OUT VDD PVDD VSS'"),
+    (".subckt taper_low IN OUT PVDD VSS", ".subckt taper_lower IN OUT PVDD VSS",
+     "half_bridge holds xtl of taper_low, which the netlist does not define"),
+    ("xth NH GH PVDD VSS taper_high", "xth NH GH VSS taper_high", "xth has 3 nets for the 4 ports of taper_high"),
+    ("xth NH GH PVDD VSS taper_high", "xth NL GH PVDD VSS taper_high",
+     "xth is 'NL GH PVDD VSS taper_high', not 'NH GH PVDD VSS taper_high'"),
+    ("xtl NL GL PVDD VSS taper_low", "xtl NL GL PVDD VSS taper_high", "xtl is of taper_high, not taper_low"),
+    ("xsw GH GL OUT PVDD VSS switch_leg\n", "",
+     "half_bridge holds xin, xls, xno, xth, xtl, not xin, xls, xno, xsw, xth, xtl"),
+    (".ends\n.subckt taper_high", ".subckt taper_high", "subckt non_overlap has no .ends"),
+    ("XMN3 S OA VSS VSS sky130_fd_pr__nfet_g5v0d10v5", "XMN3 S OA VSS VSS sky130_fd_pr__nfet_01v8",
+     r"xls.XMN3 \(sky130_fd_pr__nfet_01v8\) is on S, xls.OA, which PVDD reaches"),
+    (".ends\n.subckt switch_leg", ".ends\n.subckt stray A\n.ends\n.subckt switch_leg",
+     "subckt stray has no symbol stray.sym beside the schematic"),
+])
+def test_half_bridge_netlist_check(gate_drive_views, tmp_path, monkeypatch, empty_home, old, new, message):
+    sizing, folder = gate_drive_views
+    text = described_netlist(sizing)
+    if old is not None:
+        assert old in text, old
+        text = text.replace(old, new, 1)
+    case = tmp_path / "case.spice"
+    case.write_text(text)
+    print(f"schematic: xschem stand-in writes the described netlist with {old!r} -> {new!r}")
+    fake_xschem(tmp_path, monkeypatch, f"out.write_text(Path({str(case)!r}).read_text())")
+    if message is None:
+        assert schematic.netlist(folder / "half_bridge.sch", tmp_path / "cells").is_file()
+        return
+    with pytest.raises(schematic.NetlistError, match=message):
+        schematic.netlist(folder / "half_bridge.sch", tmp_path / "cells")
+    assert list((tmp_path / "cells").iterdir()) == []
+
+
+THICK_N = "sky130_fd_pr__nfet_g5v0d10v5"
+THICK_P = "sky130_fd_pr__pfet_g5v0d10v5"
+THIN_N = "sky130_fd_pr__nfet_01v8"
+
+
+@pytest.mark.parametrize("devices, exposed", [
+    ([f"XP A G PVDD PVDD {THICK_P} L=0.5", f"XN B A VSS VSS {THIN_N} L=0.15"], ["XN"]),
+    ([f"XP A G PVDD PVDD {THICK_P} L=0.5", f"XT B C A VSS {THICK_N} L=0.5", f"XN D B VSS VSS {THIN_N} L=0.15"],
+     ["XN"]),
+    ([f"XP VSS G PVDD PVDD {THICK_P} L=0.5", f"XN D G VSS VSS {THIN_N} L=0.15"], []),
+    ([f"XP VDD G PVDD PVDD {THICK_P} L=0.5", f"XN VDD G VSS VSS {THIN_N} L=0.15"], []),
+    ([f"XN PVDD G VSS VSS {THIN_N} L=0.15"], ["XN"]),
+    ([f"XP A PVDD B PVDD {THICK_P} L=0.5", f"XN B G VSS VSS {THIN_N} L=0.15"], []),
+])
+def test_thin_oxide_reached_from_pvdd(devices, exposed):
+    text = "\n".join([".subckt top G VDD PVDD VSS", *devices, ".ends"])
+    print(f"schematic: domain check of {len(devices)} devices")
+    assert [name for name, *_ in schematic.thin_devices_on_pvdd(text, "top")] == exposed
+
+
+def test_flattening_an_undefined_cell_fails():
+    text = ".subckt top A PVDD\nx1 A PVDD inner\n.ends\n"
+    with pytest.raises(schematic.NetlistError, match="no .subckt inner"):
+        schematic.flat_devices(text, "top")
