@@ -52,9 +52,10 @@ test: $(STAMP)
 check-fit: $(STAMP)
 	$(PYTHON) -m bridgesizer fit $(KIT) --check
 
-# Collector ring of the low-side array, closed and tapped on every side
+# Collector ring of the low-side array, and the guard ring of the logic corner clear of the switches
 check-rings: $(STAMP)
 	$(PYTHON) -m bridgesizer.layout.rings collector $(BUILD)/gds/switch_leg.gds
+	$(PYTHON) -m bridgesizer.layout.rings guard $(BUILD)/gds/half_bridge.gds
 
 # Ron at ss_hot with each extracted resistor scaled by its layer's factor k; after signoff run,
 # whose tt figure it compares with

@@ -1,4 +1,4 @@
-"""Collector ring check"""
+"""Collector and guard ring checks"""
 
 import importlib.util
 import random
@@ -28,6 +28,15 @@ SEED = 20261223
 WELL = db.Box(-14000, -14000, 24000, 19000)
 OUTER_TAP = db.Box(-13000, -13000, 23000, 18000)
 INNER_TAP = db.Box(-10000, -10000, 20000, 15000)
+GUARD = db.Box(-5000, -5000, 9000, 7000)
+GUARD_WELL = db.Box(-9000, -9000, 13000, 11000)
+SWITCH_PLACE = db.Trans(30000, 0)
+SWITCH_GUARD = db.Box(25000, -5000, 46000, 26000)
+SWITCH_WELL = db.Box(21000, -9000, 50000, 30000)
+TAP_WIDTH = 500
+WELL_WIDTH = 2000
+DEVICE_RING = 300
+PSDM = rings.PSDM
 
 
 @pytest.fixture(scope="module")
@@ -71,8 +80,8 @@ def mutant(built, folder, edit):
     return path
 
 
-def run(path, capsys, *options):
-    status = rings.main(["collector", str(path), *options])
+def run(path, capsys, *options, check="collector"):
+    status = rings.main([check, str(path), *options])
     lines = capsys.readouterr().out.strip().splitlines()
     print("\n".join(lines))
     return status, lines
@@ -402,3 +411,290 @@ def test_slanted_loop_is_refused():
     loop = rings.enclosing_loops(db.Region(octagon), db.Region(db.Box(2000, 2000, 3000, 3000)))[0]
     with pytest.raises(BridgeError, match="slanted edge"):
         rings.loop_sides(loop)
+
+
+# Guard ring around a drawn level shifter
+
+def device_cell(layout, name, diff, poly, tap_pair, well=False):
+    """One device with its own tap ring, as Magic's generator draws it."""
+    cell = layout.create_cell(name)
+    layer = {name: layout.layer(*pair) for name, pair in switch_leg.LAYERS.items()}
+    cell.shapes(layer["diff"]).insert(diff)
+    cell.shapes(layer["poly"]).insert(poly)
+    ring = diff.enlarged(1500, 1500)
+    cell.shapes(layer["tap"]).insert(rectangle_ring(ring, DEVICE_RING))
+    cell.shapes(layout.layer(*tap_pair)).insert(rectangle_ring(ring, DEVICE_RING))
+    if well:
+        cell.shapes(layer["nwell"]).insert(ring.enlarged(500, 500))
+    return cell
+
+
+def tapped_ring(layout, cell, outer, implant, skips=(), cut=None):
+    """A contacted tap ring under an implant, with an optional cut through all three layers."""
+    tap = rectangle_ring(outer, TAP_WIDTH)
+    cuts = contact_ring(outer, TAP_WIDTH, skips)
+    if cut is not None:
+        tap -= db.Region(cut)
+        cuts = cuts.not_interacting(db.Region(cut))
+    for pair in (switch_leg.LAYERS["tap"], implant):
+        cell.shapes(layout.layer(*pair)).insert(tap)
+    cell.shapes(layout.layer(*switch_leg.LAYERS["licon"])).insert(cuts)
+
+
+def guard_gds(path: Path, guards=(GUARD,), wells=(GUARD_WELL,), skips=(), cut=None, well_tap=True,
+              ring_cell="half_bridge", flat_switch=False, extra_licon=(), drop=()) -> Path:
+    """Write half_bridge with one level_shifter device, a small switch_leg and the given rings."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("half_bridge")
+
+    # Draw the level shifter, its device ring contacted so that only the enclosure tells it apart
+    shifter = layout.create_cell("level_shifter")
+    device = device_cell(layout, "level_shifter_nfet", db.Box(0, 0, 4000, 2000), db.Box(1800, -500, 2200, 2500), PSDM)
+    device.shapes(layout.layer(*switch_leg.LAYERS["hvi"])).insert(db.Box(-1000, -1000, 5000, 3000))
+    device.shapes(layout.layer(*switch_leg.LAYERS["licon"])).insert(contact_ring(db.Box(-1500, -1500, 5500, 3500),
+                                                                                DEVICE_RING))
+    shifter.insert(db.CellInstArray(device.cell_index(), db.Trans()))
+    top.insert(db.CellInstArray(shifter.cell_index(), db.Trans()))
+
+    # Draw the switches, as cells or flat
+    leg = layout.create_cell("switch_leg")
+    nfet = device_cell(layout, "switch_leg_nfet", db.Box(0, 0, 10000, 5000), db.Box(4000, -600, 4500, 5600), PSDM)
+    pfet = device_cell(layout, "switch_leg_pfet", db.Box(0, 0, 10000, 5000), db.Box(4000, -600, 4500, 5600),
+                       switch_leg.LAYERS["nsdm"], well=True)
+    for device, place in ((nfet, db.Trans()), (pfet, db.Trans(0, 12000))):
+        leg.insert(db.CellInstArray(device.cell_index(), place))
+    leg.shapes(layout.layer(*switch_leg.LAYERS["hvi"])).insert(db.Box(-3000, -3000, 13000, 20000))
+    if flat_switch:
+        leg.flatten(True)
+    top.insert(db.CellInstArray(leg.cell_index(), SWITCH_PLACE))
+
+    # Draw the rings
+    holder = layout.cell(ring_cell)
+    for outer in guards:
+        tapped_ring(layout, holder, outer, PSDM, skips, cut)
+    for outer in wells:
+        holder.shapes(layout.layer(*switch_leg.LAYERS["nwell"])).insert(rectangle_ring(outer, WELL_WIDTH))
+        if well_tap:
+            tapped_ring(layout, holder, outer.enlarged(-500, -500), switch_leg.LAYERS["nsdm"])
+    holder.shapes(layout.layer(*switch_leg.LAYERS["licon"])).insert(db.Region(list(extra_licon)))
+    for pair in drop:
+        layout.delete_layer(layout.find_layer(*pair))
+    layout.write(str(path))
+    return path
+
+
+def run_guard(path, capsys, *options):
+    return run(path, capsys, *options, check="guard")
+
+
+def assert_guard_fails(path, capsys, reason):
+    status, lines = run_guard(path, capsys)
+    assert status == 1
+    assert lines[-1].startswith("rings: FAIL guard ring fails around 1 of 1 level_shifter instances")
+    assert any(line.startswith("rings: guard ring of level_shifter 1: ") and reason in line
+               for line in lines[:-1]), reason
+
+
+def test_guard_ring_passes(tmp_path, capsys):
+    print("rings: level shifter inside a contacted p+ ring and n-well ring, switches outside")
+    status, lines = run_guard(guard_gds(tmp_path / "guard.gds"), capsys)
+    assert status == 0
+    assert lines[-1].startswith("rings: PASS guard ring and n-well ring closed, tapped and clear of the switches "
+                                "around every level_shifter instance (1), no licon gap over 1.000 um")
+    assert "rings: 4 switch devices and arrays in switch_leg" in lines
+    assert sum("closed and tapped, longest" in line for line in lines) == 2
+
+
+def test_guard_ring_deleted_fails(tmp_path, capsys):
+    print("rings: no guard ring, only the contacted ring of the level shifter's own device")
+    path = guard_gds(tmp_path / "deleted.gds", guards=())
+    assert_guard_fails(path, capsys, "no closed p+ tap loop holds it, no p+ tap goes round it")
+
+
+def test_guard_ring_inside_level_shifter_fails(tmp_path, capsys):
+    print("rings: both rings drawn inside the level_shifter cell")
+    path = guard_gds(tmp_path / "inside.gds", ring_cell="level_shifter")
+    status, lines = run_guard(path, capsys)
+    assert status == 1
+    assert any("no closed p+ tap loop holds it" in line for line in lines)
+    assert any("no closed n-well loop holds it" in line for line in lines)
+
+
+@pytest.mark.parametrize("where", ["side", "corner"])
+def test_guard_ring_gap_fails(tmp_path, capsys, where):
+    print(f"rings: a 2 um gap through tap, psdm and licon at the {where} of the guard ring")
+    cut = {"side": db.Box(1000, GUARD.top - TAP_WIDTH, 3000, GUARD.top),
+           "corner": db.Box(GUARD.left, GUARD.bottom, GUARD.left + TAP_WIDTH, GUARD.bottom + TAP_WIDTH)}[where]
+    path = guard_gds(tmp_path / "gap.gds", cut=cut)
+    assert_guard_fails(path, capsys, "goes round it but is not a closed loop")
+
+
+def test_guard_ring_around_switches_fails(tmp_path, capsys):
+    print("rings: both rings around switch_leg instead of the level shifter")
+    path = guard_gds(tmp_path / "switches.gds", guards=(SWITCH_GUARD,), wells=(SWITCH_WELL,))
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.cell("half_bridge")
+    p_tap = flat(layout, top, switch_leg.LAYERS["tap"]) & flat(layout, top, PSDM)
+    assert rings.enclosing_loops(p_tap, db.Region(layout.cell("switch_leg").bbox().transformed(SWITCH_PLACE)))
+    assert_guard_fails(path, capsys, "no closed p+ tap loop holds it, no p+ tap goes round it")
+    assert_guard_fails(path, capsys, "no closed n-well loop holds it, no n-well goes round it")
+
+
+@pytest.mark.parametrize("flat_switch", [False, True])
+def test_switch_inside_guard_ring_fails(tmp_path, capsys, flat_switch):
+    print(f"rings: both rings around the level shifter and the switches, drawn {'flat' if flat_switch else 'as cells'}")
+    path = guard_gds(tmp_path / "both.gds", guards=(GUARD + SWITCH_GUARD,), wells=(GUARD_WELL + SWITCH_WELL,),
+                     flat_switch=flat_switch)
+    held = "holds thick-oxide array 1 of switch_leg at (30.000, 0.000; 40.000, 5.000) um and 1 more" \
+        if flat_switch else "holds switch_leg_pfet at (28.000, 10.000; 42.000, 19.000) um and 3 more"
+    assert_guard_fails(path, capsys, f"the p+ tap loop at (-5.000, -5.000; 46.000, 26.000) um {held}")
+    assert_guard_fails(path, capsys, f"the n-well loop at (-9.000, -9.000; 50.000, 30.000) um {held}")
+
+
+def test_ring_clear_of_switches_is_kept(tmp_path, capsys):
+    print("rings: one p+ ring around everything and one around the level shifter alone")
+    path = guard_gds(tmp_path / "two.gds", guards=(db.Box(-10000, -10000, 47000, 27000), GUARD))
+    status, lines = run_guard(path, capsys)
+    assert status == 0
+    assert "rings:   p+ tap loop (-10.000, -10.000; 47.000, 27.000) um holds it and 4 switch devices" in lines
+    assert "rings:   p+ tap loop (-5.000, -5.000; 9.000, 7.000) um holds it" in lines
+
+
+@pytest.mark.parametrize("inner_bare", [True, False])
+def test_nested_guard_rings_pass_in_either_order(tmp_path, capsys, inner_bare):
+    print(f"rings: two p+ rings, the {'inner' if inner_bare else 'outer'} one without licon")
+    outer = GUARD.enlarged(1500, 1500)
+    bare = set().union(*(skipped(side, 200, first=0) for side in ("bottom", "top", "left", "right")))
+    path = guard_gds(tmp_path / "nested.gds", guards=(GUARD, outer), wells=(GUARD_WELL.enlarged(1000, 1000),),
+                     skips=bare)
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.cell("half_bridge")
+    licon = layout.layer(*switch_leg.LAYERS["licon"])
+    contacted = outer if inner_bare else GUARD
+    top.shapes(licon).insert(contact_ring(contacted, TAP_WIDTH))
+    layout.write(str(path))
+    status, lines = run_guard(path, capsys)
+    assert status == 0
+    assert sum("p+ tap loop" in line and "licon on it" in line for line in lines) == 2
+
+
+def test_missing_n_well_ring_fails(tmp_path, capsys):
+    print("rings: the n-well ring deleted")
+    assert_guard_fails(guard_gds(tmp_path / "nowell.gds", wells=()), capsys,
+                       "no closed n-well loop holds it, no n-well goes round it")
+
+
+def test_n_well_ring_without_tap_fails(tmp_path, capsys):
+    print("rings: an n-well ring with no n+ tap")
+    assert_guard_fails(guard_gds(tmp_path / "notap.gds", well_tap=False), capsys,
+                       "no closed n+ tap loop in its n-well loop, no n+ tap goes round it")
+
+
+@pytest.mark.parametrize("offset, passes", [(-10, True), (10, False)])
+def test_guard_contact_gap_at_limit(tmp_path, capsys, offset, passes):
+    stretch = rings.CONTACT_GAP + offset
+    print(f"rings: licon gap of {stretch} nm on the bottom side of the guard ring")
+
+    # Drop three cuts and put one back so that the longer gap is exactly the stretch
+    half = TAP_WIDTH // 2
+    ninth_right = GUARD.left + half + 400 + 9 * 340 + 170
+    y = GUARD.bottom + half
+    extra = db.Box(ninth_right + stretch, y - 85, ninth_right + stretch + 170, y + 85)
+    path = guard_gds(tmp_path / "limit.gds", skips=skipped("bottom", 3), extra_licon=(extra,))
+    status, lines = run_guard(path, capsys)
+    bottom = [line for line in lines if "bottom side" in line and "licon," in line]
+    assert f"longest uncontacted stretch {stretch / 1000:.3f} um" in bottom[0]
+    if passes:
+        assert status == 0
+    else:
+        assert status == 1
+        assert f"{stretch / 1000:.3f} um of its p+ tap loop's bottom side has no licon" in lines[-2]
+
+
+@pytest.mark.parametrize("name", ["tap", "psdm", "nsdm", "nwell", "licon"])
+def test_guard_missing_layer_fails(tmp_path, capsys, name):
+    print(f"rings: layer {name} deleted")
+    pair = PSDM if name == "psdm" else switch_leg.LAYERS[name]
+    status, lines = run_guard(guard_gds(tmp_path / "layer.gds", drop=(pair,)), capsys)
+    assert status == 1
+    assert lines[-1] == f"rings: FAIL guard ring check cannot run: layer {name} {pair[0]}/{pair[1]} " \
+                        "is missing from half_bridge"
+
+
+@pytest.mark.parametrize("cell", ["level_shifter", "switch_leg"])
+def test_guard_missing_cell_fails(tmp_path, capsys, cell):
+    print(f"rings: the {cell} instance deleted")
+    path = guard_gds(tmp_path / "cell.gds")
+    layout = db.Layout()
+    layout.read(str(path))
+    layout.delete_cell(layout.cell(cell).cell_index())
+    layout.write(str(path))
+    status, lines = run_guard(path, capsys)
+    assert status == 1
+    assert lines[-1].startswith(f"rings: FAIL guard ring check cannot run: no {cell} instance in half_bridge")
+
+
+def test_guard_empty_switch_leg_fails(tmp_path, capsys):
+    print("rings: a switch_leg cell with no devices and no gates")
+    path = guard_gds(tmp_path / "empty.gds")
+    layout = db.Layout()
+    layout.read(str(path))
+    leg = layout.cell("switch_leg")
+    leg.flatten(True)
+    leg.clear()
+    layout.write(str(path))
+    status, lines = run_guard(path, capsys)
+    assert status == 1
+    assert lines[-1] == "rings: FAIL guard ring check cannot run: switch_leg holds no device cell and no " \
+                        "thick-oxide gate, so the switches cannot be found"
+
+
+@pytest.mark.parametrize("kind, message", [
+    ("random", "not a GDS file"),
+    ("empty", "not a GDS file"),
+    ("header", "garbled GDS"),
+    ("truncated", "garbled GDS"),
+])
+def test_guard_garbled_gds_fails(tmp_path, capsys, kind, message):
+    print(f"rings: a {kind} GDS for the guard ring check")
+    whole = guard_gds(tmp_path / "whole.gds")
+    noise = random.Random(SEED).randbytes(4000)
+    data = {
+        "random": noise,
+        "empty": b"",
+        "header": rings.GDS_HEADER + noise,
+        "truncated": whole.read_bytes()[: whole.stat().st_size // 2],
+    }[kind]
+    path = tmp_path / "garbled.gds"
+    path.write_bytes(data)
+    status, lines = run_guard(path, capsys)
+    assert status == 1
+    assert lines[-1].startswith(f"rings: FAIL guard ring check cannot run: {path}: {message}")
+
+
+def test_guard_missing_file_and_cell_fail(tmp_path, capsys):
+    print("rings: a GDS that does not exist, and a top cell that is not in the GDS")
+    path = tmp_path / "absent.gds"
+    status, lines = run_guard(path, capsys)
+    assert status == 1
+    assert lines[-1] == f"rings: FAIL guard ring check cannot run: {path}: no such file"
+    status, lines = run_guard(guard_gds(tmp_path / "guard.gds"), capsys, "--cell", "nocell")
+    assert status == 1
+    assert lines[-1].startswith("rings: FAIL guard ring check cannot run: ")
+    assert "no cell nocell (top cells: half_bridge)" in lines[-1]
+
+
+def test_guard_command_line(tmp_path):
+    print("rings: the guard ring check run as a module")
+    path = guard_gds(tmp_path / "guard.gds")
+    command = [sys.executable, "-m", "bridgesizer.layout.rings", "guard", str(path)]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    print(result.stdout)
+    assert result.returncode == 0 and "rings: PASS guard ring" in result.stdout
+    path.write_bytes(b"")
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    print(result.stdout)
+    assert result.returncode == 1 and "rings: FAIL guard ring check cannot run" in result.stdout

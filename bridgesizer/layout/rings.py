@@ -12,6 +12,7 @@ from bridgesizer.errors import BridgeError
 from bridgesizer.layout.switch_leg import LAYERS
 
 POLY = (66, 20)
+PSDM = (94, 20)
 GDS_HEADER = b"\x00\x06\x00\x02"
 
 # Gates closer than this (nm) belong to one array
@@ -25,6 +26,11 @@ COLLECTOR_LAYERS = {
     "nwell": LAYERS["nwell"], "diff": LAYERS["diff"], "poly": POLY, "hvi": LAYERS["hvi"],
     "tap": LAYERS["tap"], "nsdm": LAYERS["nsdm"], "licon": LAYERS["licon"],
 }
+GUARD_LAYERS = {
+    "nwell": LAYERS["nwell"], "tap": LAYERS["tap"], "psdm": PSDM, "nsdm": LAYERS["nsdm"], "licon": LAYERS["licon"],
+}
+SHIFTER = "level_shifter"
+SWITCHES = "switch_leg"
 
 
 @dataclass
@@ -91,13 +97,27 @@ def read_top(path, cell_name: str) -> tuple:
     return layout, cell
 
 
+def layer_region(layout: db.Layout, cell: db.Cell, pair: tuple) -> db.Region:
+    index = layout.find_layer(*pair)
+    return db.Region() if index is None else db.Region(cell.begin_shapes_rec(index))
+
+
 def flat_region(layout: db.Layout, cell: db.Cell, name: str, pair: tuple) -> db.Region:
     """Flatten one layer under a cell; a layer with no shapes is an error."""
-    index = layout.find_layer(*pair)
-    region = db.Region() if index is None else db.Region(cell.begin_shapes_rec(index))
+    region = layer_region(layout, cell, pair)
     if region.is_empty():
         raise BridgeError(f"layer {name} {pair[0]}/{pair[1]} is missing from {cell.name}")
     return region
+
+
+def placements(layout: db.Layout, top: db.Cell, name: str) -> list:
+    """Transformations into the top cell of every placement of a named cell below it."""
+    cell = layout.cell(name)
+    if cell is None:
+        return []
+    iterator = top.begin_instances_rec()
+    iterator.targets = [cell.cell_index()]
+    return [item.trans() * item.inst_trans() for item in iterator.each()]
 
 
 def coherent(region: db.Region) -> db.Region:
@@ -119,10 +139,10 @@ def enclosing_loops(region: db.Region, target: db.Region) -> list:
 
 
 def surrounding(region: db.Region, target: db.Region) -> list:
-    """Boxes of the polygons of a layer that span the target, closed or not."""
+    """Boxes of the polygons of a layer that reach past the target on every side, closed or not."""
     frame = target.bbox()
-    return [polygon.bbox() for polygon in coherent(region).each_merged()
-            if polygon.bbox().contains(frame.p1) and polygon.bbox().contains(frame.p2)]
+    boxes = [polygon.bbox() for polygon in coherent(region).each_merged()]
+    return [box for box in boxes if box.enlarged(-1, -1).contains(frame.p1) and box.enlarged(-1, -1).contains(frame.p2)]
 
 
 def open_reason(kind: str, region: db.Region, target: db.Region) -> str:
@@ -213,21 +233,26 @@ def side_gap(side: Side, contacts: db.Region) -> tuple:
     return len(boxes), largest_gap(side.span(), intervals)
 
 
-def nfet_arrays(layers: dict) -> list:
-    """Group thick-oxide nfet gates into arrays and return the active area of each."""
-    gates = (layers["poly"] & layers["diff"] & layers["hvi"]) - layers["nwell"]
+def gate_arrays(gates: db.Region, diff: db.Region) -> list:
+    """Group gates into arrays and return the active area and gate count of each."""
     arrays = []
     for cluster in gates.sized(ARRAY_SPACE // 2).each_merged():
         members = gates.interacting(db.Region(cluster))
-        arrays.append((layers["diff"].interacting(members), members.count()))
+        arrays.append((diff.interacting(members), members.count()))
     arrays.sort(key=lambda entry: (entry[0].bbox().bottom, entry[0].bbox().left))
     return arrays
 
 
-def check_tap_loop(loop: Loop, contacts: db.Region) -> tuple:
+def nfet_arrays(layers: dict) -> list:
+    """Group thick-oxide nfet gates into arrays and return the active area of each."""
+    gates = (layers["poly"] & layers["diff"] & layers["hvi"]) - layers["nwell"]
+    return gate_arrays(gates, layers["diff"])
+
+
+def check_tap_loop(kind: str, loop: Loop, contacts: db.Region) -> tuple:
     """Walk the sides of a tap loop and return its worst side and gap."""
     cuts = contacts.inside(loop.region())
-    print(f"rings:   n+ tap loop {box_text(loop.polygon.bbox())}, {cuts.count()} licon on it")
+    print(f"rings:   {kind} loop {box_text(loop.polygon.bbox())}, {cuts.count()} licon on it")
     worst = None
     for side in loop_sides(loop):
         count, gap = side_gap(side, cuts)
@@ -237,6 +262,53 @@ def check_tap_loop(loop: Loop, contacts: db.Region) -> tuple:
         if worst is None or gap.length() > worst[1].length():
             worst = (side, gap)
     return worst
+
+
+def best_loop(kind: str, loops: list, contacts: db.Region, limit: int, owner: str = "its") -> str | None:
+    """Walk every tap loop, keep the best contacted one and return why it fails, or None."""
+    results = [check_tap_loop(kind, loop, contacts) for loop in loops]
+    side, gap = min(results, key=lambda entry: entry[1].length())
+    if gap.length() > limit:
+        return f"{um(gap.length())} um of {owner} {side.name} side has no licon (limit {um(limit)} um)"
+    print(f"rings:   closed and tapped, longest uncontacted stretch {um(gap.length())} um on the {side.name} side")
+    return None
+
+
+def clear_of(kind: str, loops: list, switches: list) -> tuple:
+    """Keep the loops whose hole holds no switch, and name a switch held by one of the others."""
+    kept, reason = [], None
+    for loop in loops:
+        hole = db.Region(loop.hole)
+        held = [name for name, area in switches if not area.overlapping(hole).is_empty()]
+        frame = box_text(loop.polygon.bbox())
+        if not held:
+            print(f"rings:   {kind} loop {frame} holds it")
+            kept.append(loop)
+            continue
+        print(f"rings:   {kind} loop {frame} holds it and {len(held)} switch devices")
+        more = f" and {len(held) - 1} more switch devices" if len(held) > 1 else ""
+        reason = reason or f"the {kind} loop at {frame} holds {held[0]}{more}"
+    return kept, reason
+
+
+def well_taps(layers: dict, target: db.Region, switches: list = ()) -> tuple:
+    """Find the n+ tap loops in the closed n-well loops around a target; return them, or why there are none."""
+    wells = enclosing_loops(layers["nwell"], target)
+    if not wells:
+        return [], f"no closed n-well loop holds it, {open_reason('n-well', layers['nwell'], target)}"
+    wells, held = clear_of("n-well", wells, switches)
+    if not wells:
+        return [], held
+
+    # Keep the n+ tap inside those wells
+    well_region = db.Region()
+    for well in wells:
+        well_region.insert(well.polygon)
+    ring_tap = layers["tap"] & layers["nsdm"] & well_region
+    taps = enclosing_loops(ring_tap, target)
+    if not taps:
+        return [], f"no closed n+ tap loop in its n-well loop, {open_reason('n+ tap', ring_tap, target)}"
+    return taps, None
 
 
 def check_collector(path, cell_name: str = "switch_leg", limit: int = CONTACT_GAP) -> tuple:
@@ -250,64 +322,121 @@ def check_collector(path, cell_name: str = "switch_leg", limit: int = CONTACT_GA
     if not arrays:
         raise BridgeError(f"no thick-oxide nfet array in {cell_name} (no poly over diff under hvi outside nwell)")
     failures = []
-    n_tap = layers["tap"] & layers["nsdm"]
     for number, (array, gates) in enumerate(arrays, 1):
         label = f"nfet array {number}"
         print(f"rings: {label}, {gates} gates in {array.count()} active areas, {box_text(array.bbox())}")
 
-        # Find the n-well loops around it
-        wells = enclosing_loops(layers["nwell"], array)
-        if not wells:
-            failures.append(f"collector ring open around {label}: no closed n-well loop holds it, "
-                            f"{open_reason('n-well', layers['nwell'], array)}")
-            continue
-        for well in wells:
-            print(f"rings:   n-well loop {box_text(well.polygon.bbox())} holds it")
-
-        # Find the n+ tap loops inside those wells
-        well_region = db.Region()
-        for well in wells:
-            well_region.insert(well.polygon)
-        ring_tap = n_tap & well_region
-        taps = enclosing_loops(ring_tap, array)
-        if not taps:
-            failures.append(f"collector ring open around {label}: no closed n+ tap loop in its n-well loop, "
-                            f"{open_reason('n+ tap', ring_tap, array)}")
-            continue
-
-        # Walk every tap loop and keep the best
-        results = [check_tap_loop(loop, layers["licon"]) for loop in taps]
-        side, gap = min(results, key=lambda entry: entry[1].length())
-        if gap.length() > limit:
-            failures.append(f"collector ring open around {label}: {um(gap.length())} um of its {side.name} side "
-                            f"has no licon (limit {um(limit)} um)")
-        else:
-            print(f"rings:   closed and tapped, longest uncontacted stretch {um(gap.length())} um "
-                  f"on the {side.name} side")
+        # Find the n+ tap loops in n-well loops around it
+        taps, reason = well_taps(layers, array)
+        if taps:
+            reason = best_loop("n+ tap", taps, layers["licon"], limit)
+        if reason:
+            failures.append((label, f"collector ring open around {label}: {reason}"))
     return len(arrays), failures
+
+
+def switch_devices(layout: db.Layout, top: db.Cell) -> list:
+    """Name and area of every switch device cell placement and every thick-oxide array of switch_leg."""
+    legs = placements(layout, top, SWITCHES)
+    if not legs:
+        raise BridgeError(f"no {SWITCHES} instance in {top.name}, so the switches cannot be found")
+    leg = layout.cell(SWITCHES)
+    switches = []
+
+    # Place the device cells wherever they stand
+    for index in sorted(leg.called_cells()):
+        device = layout.cell(index)
+        for trans in placements(layout, top, device.name):
+            box = device.bbox().transformed(trans)
+            switches.append((f"{device.name} at {box_text(box)}", db.Region(box)))
+
+    # Find the thick-oxide arrays, placed or flat
+    layers = {name: layer_region(layout, leg, pair) for name, pair in
+              (("poly", POLY), ("diff", LAYERS["diff"]), ("hvi", LAYERS["hvi"]))}
+    arrays = gate_arrays(layers["poly"] & layers["diff"] & layers["hvi"], layers["diff"])
+    for trans in legs:
+        for number, (array, _) in enumerate(arrays, 1):
+            area = array.transformed(trans)
+            switches.append((f"thick-oxide array {number} of {SWITCHES} at {box_text(area.bbox())}", area))
+    if not switches:
+        raise BridgeError(f"{SWITCHES} holds no device cell and no thick-oxide gate, so the switches cannot be found")
+    return switches
+
+
+def check_guard(path, cell_name: str = "half_bridge", limit: int = CONTACT_GAP) -> tuple:
+    """Hold every level_shifter placement to a closed, tapped p+ guard ring and n-well ring with no switch inside."""
+    layout, cell = read_top(path, cell_name)
+    print(f"rings: guard ring check of {cell_name} in {path}")
+    layers = {name: flat_region(layout, cell, name, pair) for name, pair in GUARD_LAYERS.items()}
+
+    # Find the level shifters and the switches
+    shifters = placements(layout, cell, SHIFTER)
+    if not shifters:
+        raise BridgeError(f"no {SHIFTER} instance in {cell_name}")
+    switches = switch_devices(layout, cell)
+    print(f"rings: {len(switches)} switch devices and arrays in {SWITCHES}")
+
+    # Hold each placement, box and all, so that the rings of its own devices never count
+    failures = []
+    p_tap = layers["tap"] & layers["psdm"]
+    for number, trans in enumerate(shifters, 1):
+        label = f"{SHIFTER} {number}"
+        target = db.Region(layout.cell(SHIFTER).bbox().transformed(trans))
+        print(f"rings: {label} at {box_text(target.bbox())}")
+
+        # Walk the p+ guard ring
+        loops = enclosing_loops(p_tap, target)
+        if loops:
+            loops, reason = clear_of("p+ tap", loops, switches)
+        else:
+            reason = f"no closed p+ tap loop holds it, {open_reason('p+ tap', p_tap, target)}"
+        if loops:
+            reason = best_loop("p+ tap", loops, layers["licon"], limit, "its p+ tap loop's")
+        if reason:
+            failures.append((label, f"guard ring of {label}: {reason}"))
+
+        # Walk the n-well ring
+        taps, reason = well_taps(layers, target, switches)
+        if taps:
+            reason = best_loop("n+ tap", taps, layers["licon"], limit, "its n+ tap loop's")
+        if reason:
+            failures.append((label, f"guard ring of {label}: {reason}"))
+    return len(shifters), failures
+
+
+# Check, default top cell, prefix of an input error, failing and passing verdicts
+CHECKS = {
+    "collector": (check_collector, "switch_leg", "", "collector ring open around {failed} of {count} nfet arrays",
+                  "collector ring closed and tapped around every nfet array ({count})"),
+    "guard": (check_guard, "half_bridge", "guard ring check cannot run: ",
+              "guard ring fails around {failed} of {count} level_shifter instances",
+              "guard ring and n-well ring closed, tapped and clear of the switches around every level_shifter "
+              "instance ({count})"),
+}
 
 
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="python3 -m bridgesizer.layout.rings",
                                      description="Check the rings of a layout.")
-    parser.add_argument("check", choices=["collector"])
+    parser.add_argument("check", choices=sorted(CHECKS))
     parser.add_argument("gds", type=Path)
-    parser.add_argument("--cell", default="switch_leg")
+    parser.add_argument("--cell", help="top cell (switch_leg for collector, half_bridge for guard)")
     args = parser.parse_args(argv)
+    check, cell, prefix, failed_text, passed_text = CHECKS[args.check]
     started = time.perf_counter()
     try:
-        arrays, failures = check_collector(args.gds, args.cell)
+        count, failures = check(args.gds, args.cell or cell)
     except BridgeError as error:
-        print(f"rings: FAIL {error}")
+        print(f"rings: FAIL {prefix}{error}")
         return 1
     seconds = time.perf_counter() - started
-    for failure in failures:
+    for _, failure in failures:
         print(f"rings: {failure}")
     if failures:
-        print(f"rings: FAIL collector ring open around {len(failures)} of {arrays} nfet arrays ({seconds:.1f} s)")
+        failed = len({label for label, _ in failures})
+        print(f"rings: FAIL {failed_text.format(failed=failed, count=count)} ({seconds:.1f} s)")
         return 1
-    print(f"rings: PASS collector ring closed and tapped around every nfet array ({arrays}), "
-          f"no licon gap over {um(CONTACT_GAP)} um ({seconds:.1f} s)")
+    print(f"rings: PASS {passed_text.format(count=count)}, no licon gap over {um(CONTACT_GAP)} um ({seconds:.1f} s)")
     return 0
 
 
