@@ -55,6 +55,12 @@ def build(design_path: Path, sizing_path: Path, out_root: Path, views=VIEWS) -> 
                                         source=str(sizing_path),
                                         ledger_path=staging / "wiring" / "switch_leg.json",
                                         generated_by=f"bridgesizer build {shown(design_path)}")
+
+            from bridgesizer.layout import half_bridge
+
+            print(f"build: layout of half_bridge ({kit})", flush=True)
+            half_bridge.build_half_bridge(sizing, staging / "gds", out_root / f"{kit}.work" / "half_bridge",
+                                          source=str(sizing_path))
     except BaseException:
         shutil.rmtree(staging, ignore_errors=True)
         raise

@@ -1,9 +1,7 @@
-# SKY130 switch device cells
+# SKY130 device cells
 
-# Draw one thick-oxide device with its bare tap ring and stream it out
-proc draw_switch_device {cell kind w l nf gds_dir} {
-    set model sky130_fd_pr__${kind}_g5v0d10v5
-
+# Draw one device with its bare tap ring and stream it out
+proc draw_device {cell model w l nf gds_dir} {
     # The ring carries no metal because the generator's ring vias clash at
     # the corners (mcon.2, met1.1). The layout script contacts the ring itself.
     # The wider tap spacing keeps the HVNTM of neighbouring instances 0.7 um apart.
@@ -23,12 +21,28 @@ proc draw_switch_device {cell kind w l nf gds_dir} {
     # Stream out
     save $cell
     gds write [file join $gds_dir ${cell}.gds]
+}
+
+# Draw one thick-oxide switch device
+proc draw_switch_device {cell kind w l nf gds_dir} {
+    set model sky130_fd_pr__${kind}_g5v0d10v5
+    draw_device $cell $model $w $l $nf $gds_dir
     puts stdout "switch device $cell: $model w=$w l=$l nf=$nf written"
 }
 
-# Draw every variant in device_list, set by the caller with gds_dir
-foreach device $device_list {
-    lassign $device cell kind w l nf
-    draw_switch_device $cell $kind $w $l $nf $gds_dir
+# Draw every switch variant in device_list and every other variant in model_list,
+# set by the caller with gds_dir
+if {[info exists device_list]} {
+    foreach device $device_list {
+        lassign $device cell kind w l nf
+        draw_switch_device $cell $kind $w $l $nf $gds_dir
+    }
+}
+if {[info exists model_list]} {
+    foreach device $model_list {
+        lassign $device cell model w l nf
+        draw_device $cell $model $w $l $nf $gds_dir
+        puts stdout "device $cell: $model w=$w l=$l nf=$nf written"
+    }
 }
 quit -noprompt

@@ -16,31 +16,11 @@ from bridgesizer.errors import BridgeError, DesignError, KitError
 from bridgesizer.files import write_json
 from bridgesizer.kits import get_kit, require_tool
 from bridgesizer.layout import ledger
+from bridgesizer.layout.draw import LAYERS, Drawing, shape_boxes, snap
 
 CELL = "switch_leg"
 SIDES = {"pfet": "sky130_fd_pr__pfet_g5v0d10v5", "nfet": "sky130_fd_pr__nfet_g5v0d10v5"}
-GRID = 5
 DEVICE_TCL = Path(__file__).with_name("sky130_devices.tcl")
-
-LAYERS = {
-    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44), "li": (67, 20),
-    "mcon": (67, 44), "nsdm": (93, 44), "met1": (68, 20), "via1": (68, 44),
-    "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44),
-    "met4": (71, 20), "via4": (71, 44), "met5": (72, 20), "hvi": (75, 20),
-    "boundary": (235, 4),
-}
-LABEL_LAYERS = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5), "met5": (72, 5)}
-PIN_LAYERS = {"met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16), "met5": (72, 16)}
-
-# Cut size and space (nm)
-VIAS = {
-    "licon": (170, 170),
-    "mcon": (170, 190),
-    "via1": (150, 170),
-    "via2": (200, 200),
-    "via3": (200, 200),
-    "via4": (800, 800),
-}
 
 
 @dataclass
@@ -145,15 +125,6 @@ def generate_devices(sides: dict, work_dir: Path) -> Path:
     return gds_dir
 
 
-def snap(value) -> int:
-    """Round down to the 5 nm manufacturing grid."""
-    return int(value // GRID * GRID)
-
-
-def shape_boxes(cell: db.Cell, layer: int) -> list:
-    return [shape.bbox() for shape in cell.shapes(layer).each()]
-
-
 def column_contacts(cell: db.Cell, column: db.Box, diff: db.Box, index: dict) -> ledger.ColumnContacts:
     """Contact cuts, local interconnect and diffusion gap of one source or drain column."""
     def inside(layer):
@@ -218,45 +189,6 @@ def analyse_device(layout: db.Layout, cell: db.Cell, nf: int, index: dict) -> De
         raise BridgeError(f"device cell {name}: the guard ring is missing or carries metal")
     contacts = [column_contacts(cell, column, diff, index) for column in columns]
     return Device(cell, boundary, diff, columns, union(top_pads), union(bottom_pads), contacts)
-
-
-class Drawing:
-    """Shapes of the top cell, by layer name."""
-
-    def __init__(self, layout: db.Layout, top: db.Cell):
-        self.layout = layout
-        self.top = top
-        self.index = {name: layout.layer(*pair) for name, pair in LAYERS.items()}
-        self.wiring = ledger.DrawnWiring()
-
-    def box(self, layer: str, x0, y0, x1, y1):
-        self.top.shapes(self.index[layer]).insert(db.Box(int(x0), int(y0), int(x1), int(y1)))
-
-    def cuts(self, via: str, x0, y0, x1, y1):
-        """Fill a rectangle with an array of cuts, centred."""
-        size, space = VIAS[via]
-        pitch = size + space
-        nx = (x1 - x0 + space) // pitch
-        ny = (y1 - y0 + space) // pitch
-        if nx < 1 or ny < 1:
-            return 0
-        start_x = snap(x0 + (x1 - x0 - (nx * pitch - space)) // 2)
-        start_y = snap(y0 + (y1 - y0 - (ny * pitch - space)) // 2)
-        shapes = self.top.shapes(self.index[via])
-        for i in range(int(nx)):
-            for j in range(int(ny)):
-                x = start_x + i * pitch
-                y = start_y + j * pitch
-                shapes.insert(db.Box(int(x), int(y), int(x + size), int(y + size)))
-        return int(nx * ny)
-
-    def label(self, layer: str, text: str, box: db.Box):
-        centre = box.center()
-        label_layer = self.layout.layer(*LABEL_LAYERS[layer])
-        pin_layer = self.layout.layer(*PIN_LAYERS[layer])
-        self.top.shapes(label_layer).insert(db.Text(text, db.Trans(centre.x, centre.y)))
-        self.top.shapes(pin_layer).insert(box)
-        self.wiring.pins[text] = (box.left, box.bottom, box.right, box.top)
 
 
 def split_bands(bottom: int, top: int, rules: Rules) -> list:
