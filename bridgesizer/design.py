@@ -41,6 +41,30 @@ SCHEMA = {
     },
 }
 
+# Optional: without it the sizing holds no gate drive
+GATE_DRIVE_SCHEMA = {
+    "dead_time_min_ns": (float, "positive"),
+    "dead_time_max_ns": (float, "positive"),
+    "shifter_margin_v": (float, "not negative"),
+    "shifter_drive_ratio": (float, "positive"),
+    "latch_w_um": (float, "positive"),
+    "latch_l_um": (float, "positive"),
+    "logic_wn_um": (float, "positive"),
+    "logic_pn_ratio": (float, "positive"),
+    "logic_fanout": (float, "positive"),
+    "taper_pn_ratio": (float, "positive"),
+    "block_tau_ps": (float, "positive"),
+    "release_w_um": (float, "positive"),
+    "release_nfet_l_um": (float, "positive"),
+    "release_pfet_l_um": (float, "positive"),
+    "ramp_current_ratio_nfet": (float, "fraction"),
+    "ramp_current_ratio_pfet": (float, "fraction"),
+    "timing_cap_l_um": (float, "positive"),
+}
+
+MIN_WIDTH_UM = 0.42
+THICK_L_MIN_UM = 0.5
+
 
 @dataclass(frozen=True)
 class Corner:
@@ -48,6 +72,7 @@ class Corner:
     process: str
     temp_c: float
     res: str
+    vdd_v: float = None
 
 
 @dataclass(frozen=True)
@@ -91,6 +116,26 @@ class Design:
     nf: int
     gate_rc_fo4: float
     cin1_f: float
+    gate_drive: object = None
+
+
+@dataclass(frozen=True)
+class GateDriveDesign:
+    dead_time_min_s: float
+    dead_time_max_s: float
+    shifter_margin_v: float
+    shifter_drive_ratio: float
+    latch_w_um: float
+    latch_l_um: float
+    logic_wn_um: float
+    logic_pn_ratio: float
+    logic_fanout: float
+    taper_pn_ratio: float
+    block_tau_s: float
+    release_w_um: float
+    release_l_um: dict
+    ramp_current_ratio: dict
+    timing_cap_l_um: float
 
 
 def _check(path, table, schema, prefix=""):
@@ -126,6 +171,8 @@ def _check(path, table, schema, prefix=""):
             raise DesignError(f"{path}: {name} must not be negative, got {value}")
         if check == "percent" and not 0 < value < 100:
             raise DesignError(f"{path}: {name} must lie between 0 and 100, got {value}")
+        if check == "fraction" and not 0 < value <= 1:
+            raise DesignError(f"{path}: {name} must lie above 0 and at most 1, got {value}")
         values[name] = value
     return values
 
@@ -158,7 +205,11 @@ def load_limits(path):
         temp = corner["temp"]
         if isinstance(temp, bool) or not isinstance(temp, (int, float)):
             raise DesignError(f"{path}: corner {corner['name']}: temp must be a number")
-        parsed.append(Corner(corner["name"], corner["process"], float(temp), corner.get("res", "typical")))
+        vdd = corner.get("vdd")
+        if vdd is not None and (isinstance(vdd, bool) or not isinstance(vdd, (int, float)) or not vdd > 0):
+            raise DesignError(f"{path}: corner {corner['name']}: vdd must be a positive number")
+        parsed.append(Corner(corner["name"], corner["process"], float(temp), corner.get("res", "typical"),
+                             None if vdd is None else float(vdd)))
 
     return Limits(
         path=path,
@@ -171,7 +222,13 @@ def load_limits(path):
 def load_design(path):
     """Read and check a design file; relative paths in it are taken from its own folder."""
     path = Path(path)
-    values = _check(path, read_toml(path, "design file"), SCHEMA)
+    table = read_toml(path, "design file")
+    drive = table.pop("gate_drive", None)
+    values = _check(path, table, SCHEMA)
+    if drive is not None:
+        if not isinstance(drive, dict):
+            raise DesignError(f"{path}: gate_drive must be a table")
+        values.update(_check(path, drive, GATE_DRIVE_SCHEMA, "gate_drive."))
 
     try:
         kit = get_kit(values["kit"])
@@ -203,9 +260,33 @@ def load_design(path):
         nf=values["switch.nf"],
         gate_rc_fo4=values["switch.gate_rc_fo4"],
         cin1_f=values["taper.cin1_ff"] * 1e-15,
+        gate_drive=None if drive is None else _gate_drive(values),
     )
     _consistent(design)
     return design
+
+
+def _gate_drive(values):
+    def get(key):
+        return values["gate_drive." + key]
+
+    return GateDriveDesign(
+        dead_time_min_s=get("dead_time_min_ns") * 1e-9,
+        dead_time_max_s=get("dead_time_max_ns") * 1e-9,
+        shifter_margin_v=get("shifter_margin_v"),
+        shifter_drive_ratio=get("shifter_drive_ratio"),
+        latch_w_um=get("latch_w_um"),
+        latch_l_um=get("latch_l_um"),
+        logic_wn_um=get("logic_wn_um"),
+        logic_pn_ratio=get("logic_pn_ratio"),
+        logic_fanout=get("logic_fanout"),
+        taper_pn_ratio=get("taper_pn_ratio"),
+        block_tau_s=get("block_tau_ps") * 1e-12,
+        release_w_um=get("release_w_um"),
+        release_l_um={"nfet": get("release_nfet_l_um"), "pfet": get("release_pfet_l_um")},
+        ramp_current_ratio={"nfet": get("ramp_current_ratio_nfet"), "pfet": get("ramp_current_ratio_pfet")},
+        timing_cap_l_um=get("timing_cap_l_um"),
+    )
 
 
 def _consistent(design):
@@ -247,3 +328,34 @@ def _consistent(design):
         if not design.temp_min_c <= corner.temp_c <= design.temp_max_c:
             raise DesignError(f"{path}: corner {corner.name} of {limits.path} runs at {corner.temp_c:g} C, "
                               f"outside temperature.min_c to temperature.max_c")
+
+    if design.gate_drive is not None:
+        _consistent_gate_drive(design)
+
+
+def _consistent_gate_drive(design):
+    path, drive = design.path, design.gate_drive
+
+    # Dead-time window and the shifter's rail
+    if drive.dead_time_min_s >= drive.dead_time_max_s:
+        raise DesignError(f"{path}: gate_drive.dead_time_min_ns = {drive.dead_time_min_s * 1e9:g} must be "
+                          f"below gate_drive.dead_time_max_ns = {drive.dead_time_max_s * 1e9:g}")
+    rails = [corner.vdd_v for corner in design.limits.corners]
+    if None in rails:
+        raise DesignError(f"{design.limits.path}: every corner needs a vdd for the level shifter's rail")
+    if drive.shifter_margin_v >= min(rails):
+        raise DesignError(f"{path}: gate_drive.shifter_margin_v = {drive.shifter_margin_v:g} leaves no rail "
+                          f"under the lowest corner rail of {min(rails):g} V")
+
+    # Devices the kit can draw
+    for key, value, least in (("release_w_um", drive.release_w_um, MIN_WIDTH_UM),
+                              ("latch_w_um", drive.latch_w_um, MIN_WIDTH_UM),
+                              ("logic_wn_um", drive.logic_wn_um, MIN_WIDTH_UM),
+                              ("latch_l_um", drive.latch_l_um, THICK_L_MIN_UM),
+                              ("release_nfet_l_um", drive.release_l_um["nfet"], THICK_L_MIN_UM),
+                              ("release_pfet_l_um", drive.release_l_um["pfet"], THICK_L_MIN_UM),
+                              ("timing_cap_l_um", drive.timing_cap_l_um, THICK_L_MIN_UM)):
+        if value < least:
+            raise DesignError(f"{path}: gate_drive.{key} = {value:g} is below the kit's {least:g} um")
+    if drive.logic_fanout <= 1:
+        raise DesignError(f"{path}: gate_drive.logic_fanout = {drive.logic_fanout:g} must exceed 1")

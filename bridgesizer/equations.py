@@ -172,3 +172,77 @@ def butterworth(load_ohm, fc_hz):
     half_l = math.sqrt(2) * half_r / (2 * math.pi * fc_hz)
     half_c = 1 / (math.sqrt(2) * 2 * math.pi * fc_hz * half_r)
     return Filter(load_ohm, fc_hz, half_l, half_c / 2, half_r, half_l, half_c)
+
+
+# Gate drive
+
+def kprime(rw_ohm_um, l_um, vdrive_v, vth_v):
+    """Process transconductance k' in A/V^2 from triode R*W at the drive: R = L / (k' W (Vgs - Vt))."""
+    _positive("R*W", rw_ohm_um)
+    if vdrive_v <= vth_v:
+        raise DesignError(f"drive {vdrive_v} V does not exceed the threshold {vth_v} V")
+    return l_um / (rw_ohm_um * (vdrive_v - vth_v))
+
+
+def drain_current(kprime_a_per_v2, w_um, l_um, vov_v, vds_v):
+    """Square-law drain current, k' W/L (Vov Vds - Vds^2/2) in triode and k' W/L Vov^2/2 in saturation."""
+    if vov_v <= 0:
+        return 0.0
+    beta = kprime_a_per_v2 * w_um / l_um
+    vds = min(abs(vds_v), vov_v)
+    return beta * (vov_v * vds - vds ** 2 / 2)
+
+
+def inverter_threshold(beta_n, vth_n, beta_p, vth_p, vdd_v):
+    """Input at which both devices of an inverter carry the same saturation current."""
+    ratio = math.sqrt(beta_p / beta_n)
+    return (vth_n + ratio * (vdd_v - vth_p)) / (1 + ratio)
+
+
+def ramp_time(capacitance_f, current_a, v_from, v_to, steps=200):
+    """Time to move a node by C dV/I(V) from v_from to v_to, with I(V) the charging current at V."""
+    _positive("ramp capacitance", capacitance_f)
+    width = (v_to - v_from) / steps
+    total = 0.0
+    for step in range(steps):
+        level = v_from + (step + 0.5) * width
+        current = current_a(level)
+        if not current > 0:
+            raise DesignError(f"no charging current at {level:.3f} V, so the ramp never ends")
+        total += abs(width) / current
+    return capacitance_f * total
+
+
+def gate_delay(tau_s, effort, fanout, parasitic):
+    """Logical-effort delay tau (g h + p) of one gate."""
+    return tau_s * (effort * fanout + parasitic)
+
+
+def fo4_tau(fo4_s, parasitic=1.0):
+    """Delay unit tau of logical effort from an FO4 inverter delay, fo4 = tau (4 + p)."""
+    _positive("FO4 delay", fo4_s)
+    return fo4_s / (4 + parasitic)
+
+
+def edge_currents(duty, pvdd_v, load_ohm, inductance_h, carrier_hz):
+    """Inductor current out of the leg at its rising and falling edge, periodic state of a
+    half-circuit returned to PVDD/2: I_dc -/+ PVDD D (1 - D) / (2 L f)."""
+    if not 0 < duty < 1:
+        raise DesignError(f"duty must lie between 0 and 1, got {duty}")
+    _positive("filter inductance", inductance_h)
+    _positive("carrier frequency", carrier_hz)
+    mean = (duty - 0.5) * pvdd_v / load_ohm
+    ripple = pvdd_v * duty * (1 - duty) / (inductance_h * carrier_hz)
+    return mean - ripple / 2, mean + ripple / 2
+
+
+def pull_down_width(ratio, latch_current_a, kprime_a_per_v2, l_um, vov_v):
+    """Pull-down width whose saturation current at overdrive vov_v is ratio times the latch current."""
+    _positive("pull-down overdrive", vov_v)
+    per_um = drain_current(kprime_a_per_v2, 1.0, l_um, vov_v, vov_v)
+    return ratio * latch_current_a / per_um
+
+
+def lowest_rail(latch_current_a, kprime_a_per_v2, w_um, l_um, vth_v):
+    """Gate drive at which the pull-down's saturation current equals the latch current."""
+    return vth_v + math.sqrt(2 * latch_current_a * l_um / (kprime_a_per_v2 * w_um))

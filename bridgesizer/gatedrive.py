@@ -9,6 +9,9 @@ THICK = {"nfet": "sky130_fd_pr__nfet_g5v0d10v5", "pfet": "sky130_fd_pr__pfet_g5v
 THIN = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8"}
 L_MIN_UM = {"thick": 0.5, "thin": 0.15}
 
+# Keys of the sizing's gate_drive section that hold no cell
+NOT_CELLS = ("basis", "predicted")
+
 HALF_BRIDGE = "half_bridge"
 HALF_BRIDGE_PORTS = ("IN", "OUT", "VDD", "PVDD", "VSS")
 
@@ -95,7 +98,9 @@ def _non_overlap(size):
     # XH is high while the high side is on, XL high while the low side is off. Each
     # timing element passes its input's asserting edge at once and delays the other:
     # TH is pulled down by a strong nfet and released through a long weak pfet, TL the
-    # reverse. FL blocks the NOR while high, FH blocks the NAND while low.
+    # reverse. FL blocks the NOR while high, FH blocks the NAND while low. Each timing
+    # capacitor is a gate on its node with the channel on the far rail, so that it stays in
+    # inversion over the whole ramp and the delay follows the release current alone.
     return Cell("non_overlap", ("S", "NH", "NL", "PVDD", "VSS"), "pvdd", (
         size("MPA1", "pfet", "thick", d="NH", g="S", s="PVDD", b="PVDD", role="nand"),
         size("MPA2", "pfet", "thick", d="NH", g="FH", s="PVDD", b="PVDD", role="nand"),
@@ -111,7 +116,7 @@ def _non_overlap(size):
         size("MNL", "nfet", "thick", d="XL", g="NL", s="VSS", b="VSS", role="sense"),
         size("MPTH", "pfet", "thick", d="TH", g="XH", s="PVDD", b="PVDD", role="release"),
         size("MNTH", "nfet", "thick", d="TH", g="XH", s="VSS", b="VSS", role="block"),
-        size("MCH", "nfet", "thick", d="TH", g="PVDD", s="TH", b="VSS", role="timing_cap"),
+        size("MCH", "pfet", "thick", d="PVDD", g="TH", s="PVDD", b="PVDD", role="timing_cap"),
         size("MPFL", "pfet", "thick", d="FL", g="TH", s="PVDD", b="PVDD", role="element_out"),
         size("MNFL", "nfet", "thick", d="FL", g="TH", s="VSS", b="VSS", role="element_out"),
         size("MPTL", "pfet", "thick", d="TL", g="XL", s="PVDD", b="PVDD", role="block"),

@@ -198,7 +198,7 @@ def gate_drive_cells(sizing, source="sizing"):
     drive = sizing["gate_drive"]
 
     # refuse sizes that no described device takes
-    unknown = sorted(set(drive) - set(cells))
+    unknown = sorted(set(drive) - set(cells) - set(gatedrive.NOT_CELLS))
     if unknown:
         raise DesignError(f"{source}: gate_drive holds {', '.join(unknown)}, which is no gate-drive cell "
                           f"(the cells are {', '.join(cells)})")

@@ -1,12 +1,15 @@
 """Build step: inputs and partial views"""
 
 import json
+from pathlib import Path
 
 import pytest
 
 from bridgesizer import build
 from bridgesizer.cli import main
 from bridgesizer.errors import DesignError, KitError
+
+ROOT = Path(__file__).resolve().parents[1]
 
 SIZING = {
     "switch_leg": {
@@ -95,11 +98,14 @@ def test_cli_reports_error_and_exit_code(tmp_path, capsys):
 def test_layout_view_writes_the_wiring_ledger(tmp_path, design, monkeypatch):
     print("build: the layout view and its ledger")
     monkeypatch.chdir(tmp_path)
-    final = build.build(design.relative_to(tmp_path), write_sizing(tmp_path, SIZING).relative_to(tmp_path),
+    # The gate drive's buses need the committed switches, so the whole committed sizing is built
+    sizing = json.loads((ROOT / "data" / "sky130" / "sizing.json").read_text())
+    final = build.build(design.relative_to(tmp_path), write_sizing(tmp_path, sizing).relative_to(tmp_path),
                         tmp_path / "out", views=("layout",))
     ledger = json.loads((final / "wiring" / "switch_leg.json").read_text())
     print(f"build: {ledger['generated_by']}, path {ledger['path_ohm']} ohm")
     assert ledger["generated_by"] == "bridgesizer build design.toml"
     assert ledger["path_ohm"] > 0
     assert (final / "gds" / "switch_leg.gds").is_file()
+    assert (final / "gds" / "half_bridge.gds").is_file()
     assert not (tmp_path / "out" / "sky130.staging").exists()
