@@ -45,33 +45,127 @@ tapped along every side. ``make check-rings KIT=sky130`` holds the built layout
 to that: a closed n-well loop and a closed n+ tap loop around every thick-oxide
 nfet array, with no stretch of a side over 1.0 um without a licon cut.
 
+Gate drive of one leg
+---------------------
+
+The cell ``half_bridge`` holds one leg: its gate drive and one ``switch_leg``.
+
+======  ==========  ===========================================
+port    direction   function
+======  ==========  ===========================================
+IN      input       PWM of the leg on the logic rail
+OUT     output      leg output to the filter
+VDD     supply      logic rail, 1.8 V
+PVDD    supply      3.3 V bridge supply
+VSS     ground      the one ground of the leg
+======  ==========  ===========================================
+
+The signal passes through five cells, each with its own schematic, symbol and
+layout cell. ``bridgesizer/gatedrive.py`` holds their connections, and the
+sizing's ``gate_drive`` section their sizes, so the schematic and the layout
+are drawn from one description.
+
+===============  =====================================================================
+cell             contents
+===============  =====================================================================
+input_inverters  two inverters of nfet_01v8 and pfet_01v8 on VDD, giving INN and INP
+level_shifter    cross-coupled g5v0d10v5 pfet latch, g5v0d10v5 pull-downs driven by
+                 INP and INN, and a buffer that gives S in the sense of IN
+non_overlap      NAND (NH, low turns the high side on) and NOR (NL, high turns the low
+                 side on), each fed back through a sense inverter and a timing element
+taper_high       six inverters from NH to GH
+taper_low        six inverters from NL to GL
+===============  =====================================================================
+
+Every device that PVDD can reach is a g5v0d10v5 device with L of at least
+0.5 um, and the thin-oxide devices see only VDD.
+
+Level shifter
+   The pull-downs are sized to overpower the latch at the lowest logic rail
+   less 0.1 V (1.52 V), at the slow process and at -40 C and 125 C. Each
+   pull-down carries ``shifter_drive_ratio`` times the current of the latch
+   pfet that holds against it, with the other latch pfet at its threshold.
+   The sizing predicts the lowest rail at which the latch still flips.
+
+Non-overlap generator
+   Each feedback path holds a set and reset timing element. The element of the
+   high side takes XH (high while the high side is on) and gives FL, which
+   blocks the NOR while high. When XH rises, a strong nfet pulls the timing node
+   TH to VSS at once, so FL rises without delay. When XH falls, a long weak pfet
+   charges TH and its capacitor, so FL falls only after the designed delay
+   however short the on-time was. The element of the low side is the mirror
+   image (XL, TL and FH). Each timing capacitor is a gate on its node with its
+   channel on the far rail, so that it stays in inversion over the whole ramp
+   and the delay follows the release current alone. The element is
+   non-inverting from input to output, so the planted fault that makes the
+   feedback read the element's input net removes the delay and keeps the sense.
+   The OR of a gate's output and its own delayed copy is not acceptable,
+   because an on-time shorter than the delay never reaches the delayed copy and
+   the dead time again falls to about 0.2 ns.
+
+   The sizing sets each timing capacitor so that the predicted dead time of its
+   edge is centred, fastest corner against slowest, on the geometric mean of
+   the 2.5 to 6 ns design window (``[gate_drive]`` in the design file). The
+   delay includes the sense inverter and the gate that combines block and
+   release.
+
+Tapers
+   Both tapers have the stage count of the hearing-aid paper's eqs. 4.10 to
+   4.15, rounded to the even count that keeps GH and GL in the sense of the
+   NAND and NOR outputs. Each stage's input capacitance is split into a pfet
+   and an nfet at ``taper_pn_ratio``. The last stage of each taper is placed
+   beside the gate bus that it drives.
+
+Layout
+   The logic corner (input inverters, level shifter and non-overlap generator)
+   lies inside a closed p+ guard ring to VSS and an n-well ring to PVDD, and
+   the tapers and the switches lie outside both. ``make check-rings KIT=sky130``
+   runs the guard-ring check, which passes only where a closed, contacted p+
+   tap loop and a closed n-well loop with its n+ tap surround every
+   ``level_shifter`` instance and no switch lies inside either.
+
+Benches of one leg
+   The dead-time and duty rows run on the extracted ``half_bridge`` with the
+   paper's half-circuit load (144 uH, 281 nF and 16 ohm), whose RH and CH return
+   to an ideal PVDD/2 source, not to ground. With complementary drive the
+   middle of the load sits at PVDD/2. Returned to ground, the leg would source
+   current at every duty and never sink it, so the dead time would always
+   shorten the output pulse and the duty error would read low. With the
+   correct return the dead time adds in full to the duty error at 10% duty.
+
+   Each deck finds the path resistance and the switch thresholds at the corner
+   from operating points and a replica of one finger of each switch, computes
+   the half-circuit's periodic state in its control script, and runs edge
+   windows. In a window the inductor is an ideal current source at its
+   periodic-state value for that edge, and the transient starts from a normal
+   operating point with the input at its state before the edge. The waveforms
+   are written to the run's folder, and ``python3 -m bridgesizer.edges`` reads
+   them and prints the figures. A window in which a gate never crosses its
+   threshold fails the run and never reads as zero.
+
+   =====  ============================================================  ===========================
+   bench  windows                                                       figures
+   =====  ============================================================  ===========================
+   dead   rising and falling edge at 50% duty, and high and low input   dead_time_ns (each handover)
+          pulses of d + 0.5 ns and 2d - 0.5 ns
+   duty   rising and falling edge at the duty of the run                duty_error_pct, tpd_rise_ns,
+                                                                        tpd_fall_ns
+   =====  ============================================================  ===========================
+
+   The dead time runs from the outgoing switch's gate past its threshold to the
+   incoming switch's gate past its threshold, and a pulse prints a dead time
+   only where both gates cross. The duty error is the difference of the
+   falling and rising delays from IN at VDD/2 to OUT at PVDD/2, over the
+   period. The full form of the pulse sweep, 0 to 20 ns in steps of 0.5 ns,
+   is the same deck with the whole list (benches/sky130/dead_full.sp) and runs
+   outside CI.
+
 Blocks not built yet
 --------------------
 
 The rules below bind the blocks when they are built. Each one answers a case of
 the second review of the plan (see the design review), and the case stays on
 the pending list until a bench shows it closed.
-
-Non-overlap generator
-   Each feedback path holds a set and reset timing element. When a side turns
-   on, the element's timing node is reset at once through a strong device, so
-   the other gate is blocked without delay. The release is a timed ramp that
-   starts when the side turns off, so it lasts at least the designed delay
-   however short the on-time was. The OR of a gate's output and its own delayed
-   copy is not acceptable, because an on-time shorter than the delay never
-   reaches the delayed copy and the dead time again falls to about 0.2 ns. The
-   element is non-inverting from input to output, so the planted fault that
-   makes the feedback read the element's input net removes the delay and keeps
-   the sense. The delay predicted in sizing step 5 includes the gate that
-   combines block and release. With symmetric delays an input pulse between one
-   and two delay-cell delays long ends while the far gate's feedback still
-   reports the old state, so both gates move together.
-
-   The dead-time bench adds one pulse train per run, with high and low pulses
-   from 0 to 20 ns in steps of 0.5 ns, started from the periodic state of the
-   train's mean duty. It prints a dead time only where both gates cross their
-   thresholds, and must show at least 1 ns at widths of d + 0.5 ns and
-   2d - 0.5 ns, where d is the designed delay.
 
 Rail monitor
    The monitor's force enters ahead of the non-overlap generator, on the
@@ -92,15 +186,6 @@ Rail monitor
    its three cases, and one whole-block ramp at 50% duty, where normal switching
    leaves 0 V across the load, runs at ss_hot outside CI.
 
-Half-bridge benches
-   Where a one-leg row runs on the extracted ``half_bridge`` with the paper's
-   half-circuit load, RH and CH return to an ideal PVDD/2 source, not to ground,
-   and the periodic starting state is computed for that load. With complementary
-   drive the middle of the load sits at PVDD/2. Returned to ground, the leg
-   sources current at every duty and never sinks it, so the dead time always
-   shortens the output pulse and the duty error reads low. With the correct
-   return the dead time adds in full to the duty error at 10% duty, so sizing
-   step 6 holds the drivers' rise and fall asymmetry plus the largest predicted
-   dead time under 8 ns (the 0.2% target at 250 kHz) at every corner. One
-   whole-block duty run at 10% duty at ss_hot is checked against the
+Whole-block duty check
+   One duty run at 10% duty at ss_hot on the whole block is checked against the
    ``half_bridge`` run, within 0.05 percentage points.

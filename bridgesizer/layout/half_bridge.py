@@ -13,7 +13,7 @@ import klayout.db as db
 from bridgesizer import gatedrive
 from bridgesizer.errors import BridgeError, DesignError
 from bridgesizer.layout import gate_drive, switch_leg
-from bridgesizer.layout.draw import LABEL_LAYERS, LAYERS, N_RING, P_RING, PIN_LAYERS, RULES, Drawing, draw_ring
+from bridgesizer.layout.draw import LABEL_LAYERS, LAYERS, N_RING, P_RING, PIN_LAYERS, RULES, VIAS, Drawing, draw_ring
 
 CELL = gatedrive.HALF_BRIDGE
 SWITCH = switch_leg.CELL
@@ -296,6 +296,27 @@ def label_ports(drawing: Drawing, strips: dict, trunks: dict, pins: dict, switch
             drawing.label(found[0].layer, port, found[0].pin)
 
 
+def drop_crowded_cuts(cell: db.Cell, layer: int, space: int) -> int:
+    """Remove every cut that overlaps or crowds one drawn before it.
+
+    Where a track crosses a strap of its own net, the two via arrays land on one
+    metal overlap and their cuts interleave; either array alone joins the two metals."""
+    kept = {}
+    crowded = []
+    for shape in cell.shapes(layer).each():
+        box = shape.bbox()
+        reach = box.enlarged(space - 1, space - 1)
+        key = (box.left // 1000, box.bottom // 1000)
+        near = [other for dx in (-1, 0, 1) for dy in (-1, 0, 1) for other in kept.get((key[0] + dx, key[1] + dy), ())]
+        if any(reach.overlaps(other) for other in near):
+            crowded.append(shape)
+        else:
+            kept.setdefault(key, []).append(box)
+    for shape in crowded:
+        cell.shapes(layer).erase(shape)
+    return len(crowded)
+
+
 def assemble(layout: db.Layout, instances: tuple, layouts: dict, switch_cell: db.Cell) -> db.Cell:
     """Place the cells of one leg, ring the logic corner and wire the top level."""
     top = layout.create_cell(CELL)
@@ -403,6 +424,8 @@ def assemble(layout: db.Layout, instances: tuple, layouts: dict, switch_cell: db
 
     cover_hvi(drawing, well_outer, logic, layouts, offsets)
     label_ports(drawing, strips, trunks, pins, switch_instance)
+    for via in ("via2", "via3", "via4"):
+        drop_crowded_cuts(top, layout.layer(*LAYERS[via]), VIAS[via][1])
     drawing.rect("boundary", top.bbox())
     return top
 
