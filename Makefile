@@ -6,7 +6,7 @@ BUILD := build/$(KIT)
 DESIGN := designs/$(KIT).toml
 STAMP := build/.installed
 
-.PHONY: all install fit size sweep build layout views test check-fit check-rings wire-corner benchmark signoff paper clean
+.PHONY: all install fit size sweep build layout views test check-fit check-rings wire-corner window-check dead-full benchmark signoff paper clean
 
 all: build
 
@@ -61,6 +61,16 @@ check-rings: $(STAMP)
 # whose tt figure it compares with
 wire-corner: $(STAMP)
 	$(PYTHON) -m bridgesizer.wirecorner --config signoff/hbridge_$(KIT).toml --corner ss_hot
+
+# The dead bench's rising-edge window against a whole period with the real inductor, at tt (outside CI)
+window-check: $(STAMP)
+	signoff extract signoff/hbridge_$(KIT).toml half_bridge
+	$(PYTHON) -m bridgesizer.windowcheck --config signoff/hbridge_$(KIT).toml --corner tt
+
+# The dead bench's full pulse sweep, 0 to 20 ns in 0.5 ns steps, on the extracted leg (outside CI)
+dead-full: $(STAMP)
+	signoff sim signoff/hbridge_$(KIT).toml dead -D dead_deck=dead_full --corner $(or $(CORNER),tt) \
+		--samples 0 --out build/signoff/dead_full_$(KIT)
 
 # One carrier period of the extracted legs into the filter, in core-minutes
 benchmark: $(STAMP)

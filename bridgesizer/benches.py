@@ -17,7 +17,7 @@ from bridgesizer.schematic import switch_sizes
 LOAD_MA = 80
 FIGURES = {
     "ron": ("path_res_ohm", "ron_high_ohm", "ron_low_ohm"),
-    "dead": ("dead_time_ns",),
+    "dead": ("dead_time_ns", "dead_rise_ns", "dead_fall_ns"),
     "duty": ("duty_error_pct", "tpd_rise_ns", "tpd_fall_ns"),
 }
 GENERATED_BY = "bridgesizer build (bridgesizer.benches)"

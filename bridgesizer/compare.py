@@ -57,8 +57,58 @@ HELD_AGAINST = {
 }
 
 
+# Gate-drive predictions: sizing key, edge and the bench figure it predicts. The delays
+# are predicted at 50% duty, so they are held against the duty run at 0.5.
+GATE_DRIVE = {
+    ("dead_time_ns", "rising"): ("dead_rise_ns", None),
+    ("dead_time_ns", "falling"): ("dead_fall_ns", None),
+    ("delay_ns", "rising"): ("tpd_rise_ns", "0.5"),
+    ("delay_ns", "falling"): ("tpd_fall_ns", "0.5"),
+}
+# Limits shown beside a per-edge figure: those of the row over every edge
+SHOWN_LIMITS = {"dead_rise_ns": "dead.dead_time_ns", "dead_fall_ns": "dead.dead_time_ns"}
+AT = "@"
+
+
 def held_against(prediction):
-    return HELD_AGAINST.get(prediction, (prediction, "layout"))
+    name = prediction.split(AT, 1)[0]
+    return HELD_AGAINST.get(name, (name, "layout"))
+
+
+def duty_of(prediction):
+    """The duty of the run that a prediction is held against, or None for the bench's only run."""
+    for (_, _), (name, duty) in GATE_DRIVE.items():
+        if prediction == name:
+            return duty
+    return prediction.split(AT, 1)[1] if AT in prediction else None
+
+
+def run_folder(corner, duty):
+    return corner if duty is None else f"{corner}_duty_{duty}"
+
+
+def gate_drive_predictions(sizing, sizing_path):
+    """The gate drive's predictions, flattened: figure (with @duty where it has one) -> corner -> value."""
+    section = sizing.get("gate_drive") if isinstance(sizing, dict) else None
+    predicted = section.get("predicted") if isinstance(section, dict) else None
+    if not isinstance(predicted, dict):
+        raise DesignError(f"sizing {sizing_path} has no gate_drive.predicted section")
+    rows = {}
+    try:
+        for (key, edge), (name, _) in GATE_DRIVE.items():
+            rows[name] = {corner: edges[edge] for corner, edges in predicted[key].items()}
+        for corner, duties in predicted["duty_error_pct"].items():
+            for duty, value in duties.items():
+                # the bench prints the error's size, the sizing its sign as well
+                rows.setdefault(f"duty_error_pct{AT}{float(duty):g}", {})[corner] = abs(value)
+    except (KeyError, TypeError, AttributeError) as error:
+        raise DesignError(f"sizing {sizing_path}: gate_drive.predicted lacks or garbles {error}") from None
+    for name, corners in rows.items():
+        for corner, value in corners.items():
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise DesignError(f"sizing {sizing_path}: gate_drive prediction {name} at {corner} is not a "
+                                  f"number: {value!r}")
+    return rows
 
 
 def report_netlist(report_path):
@@ -248,8 +298,8 @@ def read_report(path):
     return report
 
 
-def _judged(report_path, report, row, corner):
-    """The value signoff judged for a row at a corner, from spec/values.csv."""
+def _judged(report_path, report, row, corner, duty=None):
+    """The value signoff judged for a row at a corner (and duty), from spec/values.csv."""
     for item in report["checks"]["spec"]["items"]:
         if item.get("name") == row and item.get("status") == "error":
             raise ReportError(f"report {report_path}: spec row {row} has no value: {item.get('text', '')}")
@@ -258,13 +308,14 @@ def _judged(report_path, report, row, corner):
         lines = list(csv.DictReader(io.StringIO(table.read_text())))
     except FileNotFoundError:
         raise ReportError(f"report {report_path}: {table} does not exist") from None
+    where = f"corner {corner}" if duty is None else f"{corner} duty={duty}"
     for line in lines:
-        if line.get("row") == row and line.get("where") == corner:
+        if line.get("row") == row and line.get("where") == (corner if duty is None else where):
             try:
                 return float(line["value"]), line.get("netlist", "")
             except (TypeError, ValueError):
                 raise ReportError(f"{table}: row {row} at {corner} is not a number: {line['value']!r}") from None
-    raise ReportError(f"{table}: no value of spec row {row} at corner {corner}")
+    raise ReportError(f"{table}: no value of spec row {row} at {where}")
 
 
 def worst(values, largest=True):
@@ -274,13 +325,17 @@ def worst(values, largest=True):
 
 
 def simulated(report_path, bench, corner, names):
-    """Every value the bench printed at a corner, by figure name, from its run log."""
+    """Every value the bench printed in one run folder, by figure name, from its run log and
+    the log of its post script."""
     folder = Path(report_path).parent / "spec" / bench / corner
     log = folder / "run.log"
     try:
         output = log.read_text(errors="replace")
     except FileNotFoundError:
         raise ReportError(f"report {report_path}: bench {bench} has no run at corner {corner} ({log})") from None
+    post = folder / "post.log"
+    if post.is_file():
+        output += "\n" + post.read_text(errors="replace")
     return spice.parse(output, expect=names, deck=folder / "run.sp", log=log)
 
 
@@ -299,6 +354,11 @@ def compare(design_path, report_path=None, sizing_path=None, wiring_path=None):
     print(f"compare: drawn wiring from {wiring_path}: high side {wiring['high']:.4f}, low side "
           f"{wiring['low']:.4f}, path {wiring['path']:.4f} ohm")
     predicted = drawn_predictions(predicted, wiring, sizing_path)
+    sizing = read_json(sizing_path, "sizing")
+    if isinstance(sizing, dict) and "gate_drive" in sizing:
+        predicted.update(gate_drive_predictions(sizing, sizing_path))
+    else:
+        print(f"compare: sizing {sizing_path} has no gate_drive section, so the table holds no gate-drive rows")
     report = read_report(report_path)
 
     bench_of = {name: bench for bench, names in FIGURES.items() for name in names}
@@ -327,21 +387,25 @@ def compare(design_path, report_path=None, sizing_path=None, wiring_path=None):
                 raise DesignError(f"sizing {sizing_path}: predicted.{prediction} has no corner {corner}")
             name = held_against(prediction)[0]
             bench = bench_of[name]
-            if bench not in printed:
-                printed[bench] = simulated(report_path, bench, corner, FIGURES[bench])
+            duty = duty_of(prediction)
+            folder = run_folder(corner, duty)
+            if (bench, folder) not in printed:
+                printed[bench, folder] = simulated(report_path, bench, folder, FIGURES[bench])
             limit = limits.get(f"{bench}.{name}", {})
             largest = not (limit.get("min") is not None and limit.get("max") is None)
-            value = worst(printed[bench][name], largest)
+            value = worst(printed[bench, folder][name], largest)
 
             # hold the run log to the value signoff judged
             if limit:
-                judged, netlist = _judged(report_path, report, limit["row"], corner)
+                judged, netlist = _judged(report_path, report, limit["row"], corner, duty)
                 if not math.isclose(judged, value, rel_tol=1e-4, abs_tol=1e-9):
                     raise ReportError(
                         f"report {report_path}: spec row {limit['row']} at {corner} is {judged:g}, "
                         f"but the run log's worst {bench}.{name} is {value:g}")
             if value == 0:
                 raise ReportError(f"report {report_path}: {bench}.{name} at {corner} is zero")
+            if not limit and name in SHOWN_LIMITS:
+                limit = limits.get(SHOWN_LIMITS[name], {})
             found.append((prediction, f"{bench}.{name}", float(values[corner]), value, limit))
 
         # name the netlist that signoff simulated at this corner

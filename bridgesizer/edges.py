@@ -316,7 +316,7 @@ def measure_dead(folder, limits):
     print(f"dead: thresholds {state['vthn_v']:.4f} V (nfet) and {state['vthp_v']:.4f} V (pfet), "
           f"so GH turns on below {state['pvdd_v'] - state['vthp_v']:.4f} V", flush=True)
 
-    values, labels = [], []
+    values, labels, edges = [], [], {}
     for suffix, edge in EDGES.items():
         wave = read_waveform(folder / f"dead_{suffix}.txt")
         handover = edge_dead_time(wave, state, edge)
@@ -324,6 +324,7 @@ def measure_dead(folder, limits):
               f"{handover.on_s * 1e9:.3f} ns, dead time {_text(handover)}", flush=True)
         values.append(handover.dead_ns)
         labels.append(f"{edge} edge")
+        edges[f"dead_{suffix}_ns"] = [handover.dead_ns]
 
     for name in ("high", "low"):
         if f"{name}_pulse_ns" not in state:
@@ -345,7 +346,7 @@ def measure_dead(folder, limits):
     verdict = "within" if within(values[index], bounds) else "outside"
     print(f"dead: worst of {len(values)} dead times {values[index]:.3f} ns at the {labels[index]}, "
           f"{verdict} {bounds_text(bounds)} ns", flush=True)
-    return {"dead_time_ns": values}
+    return {"dead_time_ns": values, **edges}
 
 
 def measure_duty(folder, limits):

@@ -137,7 +137,7 @@ def test_main_prints_figures_last(tmp_path, capsys):
     lines = capsys.readouterr().out.splitlines()
     print("\n".join(lines))
     figures = [line for line in lines if " = " in line]
-    assert figures == ["dead_time_ns = 3", "dead_time_ns = 4"]
+    assert figures == ["dead_time_ns = 3", "dead_time_ns = 4", "dead_rise_ns = 3", "dead_fall_ns = 4"]
     assert all("=" not in line for line in lines if line not in figures)
 
 
