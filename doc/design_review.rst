@@ -35,8 +35,9 @@ First review
        Cin1 = 8 fF, which inverts one gate and turns both switches on.
      - high
      - One N of the parity the logic needs for both tapers, A recomputed.
-     - tests/test_equations.py (Cin1 = 8 fF and 15 fF). The dead bench at
-       every corner is not built yet.
+     - tests/test_equations.py (Cin1 = 8 fF and 15 fF); the dead bench at
+       every corner on the extracted ``half_bridge``, whose tapers are built
+       with one even stage count (tests/test_gate_drive_sizing.py).
    * - R3
      - Efficiency over three periods from the DC state counts the filter's
        stored energy and prints 102 to 107%.
@@ -50,7 +51,11 @@ First review
      - medium
      - Every transient bench starts from the periodic state; the quiet-jitter
        row holds the bench's control run.
-     - Not built yet (jitter, duty and dead benches).
+     - The dead and duty benches start each edge window from the
+       half-circuit's periodic state at the run's duty, computed in the deck
+       from the path resistance at the corner (tests/test_benches.py holds the
+       arithmetic to a hand calculation). The jitter bench and its quiet
+       control are not built yet.
    * - R5
      - The logic rail lost while switching leaves the latches holding one leg
        high and 3.3 V across the earpiece.
@@ -73,7 +78,10 @@ First review
        same care for the low-side fault, whose schematic and layout are
        rebuilt together.
      - The low_side_quarter [[fault]] (fails spec:path_resistance with LVS
-       passing). The delay-cell fault is not built yet.
+       passing) and the delay_cell_bypassed [[fault]], whose patch to the
+       gate-drive description makes the NAND read XL and the NOR read XH; the
+       schematic and layout are rebuilt from it, and it must fail
+       spec:dead_time.
    * - R8
      - An impossible power (200 mW) is accepted and sized.
      - medium
@@ -120,8 +128,9 @@ close.
        full-scale sine, which the power limit admits.
      - high
      - One-sided feedback delay: block at once, delay only the release.
-     - Not built yet: a dead-time run sweeping the input pulse width from 0 to
-       20 ns (pending row dead_time).
+     - The dead bench's high and low input pulses of d + 0.5 ns and
+       2d - 0.5 ns at every corner and sample in CI; the full sweep of 0 to
+       20 ns in 0.5 ns steps is ``make dead-full KIT=sky130`` outside CI.
    * - S2
      - If the level shifter stops flipping at 0.9 V and the monitor trips at
        0.6 V, a slowly decaying logic rail leaves the latches holding one leg
@@ -138,7 +147,10 @@ close.
      - medium
      - RH and CH return to an ideal PVDD/2 source, with the periodic state
        computed for that load, and one duty point checked against the bridge.
-     - Not built yet: the duty bench (pending row duty_error).
+     - The duty bench on the extracted ``half_bridge`` with RH and CH
+       returned to PVDD/2, at duties 0.1, 0.5 and 0.9 (row duty_error). The
+       check of one duty point against the whole bridge comes with the whole
+       block.
 
 Review of the new rules
 -----------------------

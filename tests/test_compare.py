@@ -424,3 +424,35 @@ def test_basis_of_a_schematic_report(tmp_path):
     assert {row.prediction: row.basis for row in rows} == {
         "path_res_ohm": "device fit", "ron_high_ohm": "device fit", "ron_low_ohm": "device fit"}
     assert "path_res_extracted_ohm" in elsewhere
+
+
+GATE_DRIVE = {"predicted": {
+    "dead_time_ns": {"tt": {"rising": 3.7, "falling": 3.9}, "ss_hot": {"rising": 5.0, "falling": 4.8}},
+    "delay_ns": {"tt": {"rising": 2.5, "falling": 2.8}, "ss_hot": {"rising": 3.0, "falling": 3.3}},
+    "duty_error_pct": {"tt": {"0.1": 0.1, "0.5": 0.005, "0.9": -0.08},
+                       "ss_hot": {"0.1": 0.13, "0.5": 0.007, "0.9": -0.11}},
+}}
+
+
+def test_gate_drive_predictions_keep_each_edge_apart():
+    print("compare: the gate drive's predictions, flattened per edge and duty")
+    rows = compare.gate_drive_predictions({"gate_drive": GATE_DRIVE}, "sizing.json")
+    assert rows["dead_rise_ns"] == {"tt": 3.7, "ss_hot": 5.0}
+    assert rows["dead_fall_ns"] == {"tt": 3.9, "ss_hot": 4.8}
+    assert rows["tpd_rise_ns"]["ss_hot"] == 3.0 and rows["tpd_fall_ns"]["ss_hot"] == 3.3
+    # the bench prints the size of the error, so a negative prediction is held by its size
+    assert rows["duty_error_pct@0.9"] == {"tt": 0.08, "ss_hot": 0.11}
+    assert compare.run_folder("ss_hot", compare.duty_of("duty_error_pct@0.9")) == "ss_hot_duty_0.9"
+    assert compare.run_folder("tt", compare.duty_of("tpd_fall_ns")) == "tt_duty_0.5"
+    assert compare.run_folder("tt", compare.duty_of("dead_rise_ns")) == "tt"
+
+
+@pytest.mark.parametrize("section", [
+    {},
+    {"predicted": {"dead_time_ns": {"tt": {"rising": 3.7}}}},
+    {"predicted": dict(GATE_DRIVE["predicted"], delay_ns={"tt": {"rising": "fast", "falling": 2.8}})},
+    {"predicted": dict(GATE_DRIVE["predicted"], duty_error_pct={"tt": {"0.1": float("nan")}})},
+])
+def test_garbled_gate_drive_predictions_fail(section):
+    with pytest.raises(DesignError):
+        compare.gate_drive_predictions({"gate_drive": section}, "sizing.json")
