@@ -60,7 +60,7 @@ check-rings: $(STAMP)
 # Ron at ss_hot with each extracted resistor scaled by its layer's factor k; after signoff run,
 # whose tt figure it compares with
 wire-corner: $(STAMP)
-	$(PYTHON) -m bridgesizer.wirecorner --config signoff/hbridge_$(KIT).toml --corner ss_hot
+	$(PYTHON) -m bridgesizer.wirecorner --config signoff/hbridge_$(KIT).toml --corner ss_hot --cell switch_leg
 
 # The dead bench's rising-edge window against a whole period with the real inductor, at tt (outside CI)
 window-check: $(STAMP)

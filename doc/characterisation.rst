@@ -1,8 +1,9 @@
-Characterisation of the SKY130 power switches
-=============================================
+Characterisation of the SKY130 leg
+==================================
 
-This report gives the measured figures of the cell ``switch_leg`` on SKY130,
-each with the run that made it. Unless a row says otherwise, the sign-off,
+This report gives the measured figures of the cells ``switch_leg`` and
+``half_bridge`` on SKY130, each with the run that made it. The gate-drive
+figures are in their own section, with their run. Unless a row says otherwise, the sign-off,
 comparison and wire-corner figures come from one run on the tree of commit
 ad34ad2, eight cores::
 
@@ -182,6 +183,57 @@ KIT=sky130``. On the built layout it finds one closed n-well loop and one
 closed n+ tap loop around the 288 nfet gates, with 1324 licon cuts and no side
 longer than 0.785 um without a cut (the check's limit is 1.0 um), in 0.6 s.
 
+Gate drive of one leg
+---------------------
+
+The figures below come from the sign-off run of a whole CI run from a clean
+clone of commit 1757eed on eight cores (``CI=true HOME=$(mktemp -d) bash
+.ci/run``), on the extracted ``half_bridge`` with the half-circuit load
+returned to PVDD/2. Every row holds at every corner and sample.
+
+=========  ==================  ==================  ====================  ====================
+corner     dead time, rising   dead time, falling  IN to OUT at 50%,     duty error at 0.1,
+           (ns)                (ns)                rising / falling (ns) 0.5, 0.9 (%)
+=========  ==================  ==================  ====================  ====================
+tt         5.74                6.13                5.47 / 6.69           0.172, 0.030, 0.112
+ss_hot     8.47                8.09                6.25 / 7.67           0.228, 0.035, 0.177
+ff_cold    4.11                4.63                4.88 / 5.99           0.131, 0.028, 0.073
+=========  ==================  ==================  ====================  ====================
+
+The dead-time row holds from 1 to 10 ns, so ss_hot keeps 1.5 ns of margin.
+The design window of 2.5 to 6 ns is missed at tt (falling edge) and at
+ss_hot. The input pulses of d + 0.5 ns and 2d - 0.5 ns (4.51 and 7.52 ns)
+hand over with 5.69 to 6.09 ns at tt and 4.03 to 4.64 ns at ff_cold. At
+ss_hot neither pulse hands over, because the incoming switch stays off. The
+eight mismatch samples at tt give dead times of 5.61 to 6.24 ns and duty errors
+of 0.0296 to 0.0314% at 50% duty. The duty error stays under the 0.5% limit
+everywhere and meets the 0.2% target except at 10% duty at ss_hot (0.228%),
+where the dead time adds in full to the rising delay.
+
+With the delay-cell fault planted (``delay_cell_bypassed``), the dead bench
+printed 0.52 to 0.56 ns at tt in the fault run of the sign-off run of commit
+562fd2a, so the row fails as it must. The guard-ring fault leaves no closed p+
+tap loop around the level shifter, and the check says so.
+
+``make window-check KIT=sky130`` held the dead bench's rising-edge window at tt
+to a whole period of the same edge with the real inductor (commit 0c7c06d): the
+dead times were 5.766 and 5.767 ns and the delays from IN to OUT 5.471 and
+5.466 ns. The inductor current came back to -11.506 mA after one period,
+against -11.551 mA in the computed periodic state. The window took 60 s of
+ngspice CPU and the period 1046 s.
+
+The sizing predicts the dead times, delays and duty errors from the fit
+(``bridgesizer size``), and ``bridgesizer compare`` holds them to the run.
+The dead times are predicted 28 to 41% short, the delays about 55% short and
+the duty errors 8 to 86% short, so every gate-drive row but one is printed as
+MISS. The prediction is made for the schematic, whose netlist carries no drain
+junctions (xschem's LVS netlist drops ad, as, pd and ps) and no wiring, while
+the extracted leg adds both to every node of the gate drive. The schematic
+decks of the sizing gave dead times within 15% of the prediction.
+
+The layout of ``half_bridge`` measures 374 by 217 um (81,119 um2 in
+signoff's LVS figure), of which ``switch_leg`` is 35,412 um2.
+
 Run time
 --------
 
@@ -196,6 +248,13 @@ Run time
      - 35 s wall, 1.51 core-minutes
    * - signoff run with its three faults, eight cores
      - 4.5 min wall, 7.2 core-minutes
+   * - signoff run of ``half_bridge`` and ``switch_leg`` with five faults,
+       eight cores, in the clean-clone CI run of commit 1757eed (DRC 193 s,
+       LVS 75 s and extraction 273 s in parallel, the rows 1018 s, the faults
+       1006 s in the run of commit 562fd2a)
+     - 35.2 min wall, 114.6 core-minutes (planned 50)
+   * - whole CI run from a clean clone of commit 1757eed, eight cores
+     - 36.9 min wall
    * - wire corner, eight cores: extraction 52.1 s, reduction 24.3 s, checks
        11.6 s and ngspice 24.4 s of CPU
      - 65 s wall, 1.87 core-minutes
@@ -217,3 +276,10 @@ The benchmark drives two ``switch_leg`` cells at 250 kHz into the Butterworth
 filter and 32 ohm from the filter's periodic state, at the duty for 100 mW. It
 read the netlist in 11.2 s and spent 77.4 s in analysis (604 time points), and
 it delivered 99.85 mW with 3.27 mW lost in the switches over the period.
+
+The rows of one leg cost most of the gate drive's sign-off. One dead run on the
+extracted ``half_bridge`` reads a netlist of about 49,000 resistors, solves
+four operating points of about 30 s each and runs four windows, so it takes
+about 4.5 core-minutes, and the eleven dead runs take about 50 core-minutes
+against the 5 planned. The seventeen duty runs take about 23 against 7. No
+two-core CI run was made for this change.

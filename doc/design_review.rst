@@ -358,8 +358,12 @@ review pass that had no part in the changes worked these cases by hand.
        value and the transient starts from a normal operating point. The eff
        bench starts from every node's operating point or runs whole periods
        until its printed settling error is under 1%.
-     - Not built yet: the dead, duty and jitter benches, with one window at tt
-       held to a whole-period run of the same edge within 0.1 ns.
+     - The dead and duty benches run edge windows from a normal operating
+       point. ``make window-check KIT=sky130`` held the dead bench's
+       rising-edge window at tt to a whole period of the same edge with the
+       real inductor (commit 0c7c06d): dead time 5.766 against 5.767 ns and IN
+       to OUT 5.471 against 5.466 ns, within 0.1 ns. The jitter bench is not
+       built yet.
    * - W2
      - The per-bench budget left out DRC, LVS, extraction, the faults that
        rebuild the layout and the jitter windows, so a kit needed about 58
