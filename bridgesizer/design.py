@@ -60,6 +60,11 @@ GATE_DRIVE_SCHEMA = {
     "ramp_current_ratio_nfet": (float, "fraction"),
     "ramp_current_ratio_pfet": (float, "fraction"),
     "timing_cap_l_um": (float, "positive"),
+    "monitor_ripple_v": (float, "not negative"),
+    "monitor_w_um": (float, "positive"),
+    "monitor_load_l_um": (float, "positive"),
+    "monitor_current_ratio": (float, "positive"),
+    "monitor_hysteresis_ratio": (float, "positive"),
 }
 
 MIN_WIDTH_UM = 0.42
@@ -136,6 +141,11 @@ class GateDriveDesign:
     release_l_um: dict
     ramp_current_ratio: dict
     timing_cap_l_um: float
+    monitor_ripple_v: float
+    monitor_w_um: float
+    monitor_load_l_um: float
+    monitor_current_ratio: float
+    monitor_hysteresis_ratio: float
 
 
 def _check(path, table, schema, prefix=""):
@@ -286,6 +296,11 @@ def _gate_drive(values):
         release_l_um={"nfet": get("release_nfet_l_um"), "pfet": get("release_pfet_l_um")},
         ramp_current_ratio={"nfet": get("ramp_current_ratio_nfet"), "pfet": get("ramp_current_ratio_pfet")},
         timing_cap_l_um=get("timing_cap_l_um"),
+        monitor_ripple_v=get("monitor_ripple_v"),
+        monitor_w_um=get("monitor_w_um"),
+        monitor_load_l_um=get("monitor_load_l_um"),
+        monitor_current_ratio=get("monitor_current_ratio"),
+        monitor_hysteresis_ratio=get("monitor_hysteresis_ratio"),
     )
 
 

@@ -13,7 +13,10 @@ L_MIN_UM = {"thick": 0.5, "thin": 0.15}
 NOT_CELLS = ("basis", "predicted")
 
 HALF_BRIDGE = "half_bridge"
-HALF_BRIDGE_PORTS = ("IN", "OUT", "VDD", "PVDD", "VSS")
+HALF_BRIDGE_PORTS = ("IN", "IDLE", "OUT", "VDD", "PVDD", "VSS")
+HBRIDGE = "hbridge"
+HBRIDGE_PORTS = ("INA", "INB", "OUTA", "OUTB", "VDD", "PVDD", "VSS")
+RAIL_MONITOR = "rail_monitor"
 
 
 @dataclass(frozen=True)
@@ -82,14 +85,37 @@ def _input_inverters(size):
 
 
 def _level_shifter(size):
-    # OA falls when INP rises, so the buffer on OA gives S in the sense of IN
-    return Cell("level_shifter", ("INP", "INN", "S", "PVDD", "VSS"), "pvdd", (
+    # OA falls when INP rises, so the NOR of OA and IDLE gives S in the sense of IN and
+    # holds S low, both legs idle, while the rail monitor asserts IDLE
+    return Cell("level_shifter", ("INP", "INN", "IDLE", "S", "PVDD", "VSS"), "pvdd", (
         size("MN1", "nfet", "thick", d="OA", g="INP", s="VSS", b="VSS", role="pull_down"),
         size("MN2", "nfet", "thick", d="OB", g="INN", s="VSS", b="VSS", role="pull_down"),
         size("MP1", "pfet", "thick", d="OA", g="OB", s="PVDD", b="PVDD", role="latch"),
         size("MP2", "pfet", "thick", d="OB", g="OA", s="PVDD", b="PVDD", role="latch"),
-        size("MP3", "pfet", "thick", d="S", g="OA", s="PVDD", b="PVDD", role="buffer"),
+        size("MP4", "pfet", "thick", d="SP", g="IDLE", s="PVDD", b="PVDD", role="buffer"),
+        size("MP3", "pfet", "thick", d="S", g="OA", s="SP", b="PVDD", role="buffer"),
         size("MN3", "nfet", "thick", d="S", g="OA", s="VSS", b="VSS", role="buffer"),
+        size("MN4", "nfet", "thick", d="S", g="IDLE", s="VSS", b="VSS", role="buffer"),
+    ))
+
+
+def _rail_monitor(size):
+    # MNS pulls X low against the two load pfets while the logic rail is up. The loads
+    # take their gates from the rail too, so they weaken as it rises and the static current
+    # stays small. While X is high (rail absent) the hysteresis branch adds to the load,
+    # so the release lies above the trip. X is then squared up into IDLE.
+    return Cell(RAIL_MONITOR, ("VDD", "IDLE", "PVDD", "VSS"), "pvdd", (
+        size("MNS", "nfet", "thick", d="X", g="VDD", s="VSS", b="VSS", role="sense"),
+        size("MPS1", "pfet", "thick", d="X", g="VDD", s="PS", b="PVDD", role="load"),
+        size("MPS2", "pfet", "thick", d="PS", g="VDD", s="PVDD", b="PVDD", role="load"),
+        size("MPH1", "pfet", "thick", d="X", g="XB", s="H1", b="PVDD", role="hysteresis_switch"),
+        size("MPH2", "pfet", "thick", d="H1", g="VDD", s="H2", b="PVDD", role="hysteresis"),
+        size("MPH3", "pfet", "thick", d="H2", g="VDD", s="H3", b="PVDD", role="hysteresis"),
+        size("MPH4", "pfet", "thick", d="H3", g="VDD", s="PVDD", b="PVDD", role="hysteresis"),
+        size("MPX", "pfet", "thick", d="XB", g="X", s="PVDD", b="PVDD", role="square"),
+        size("MNX", "nfet", "thick", d="XB", g="X", s="VSS", b="VSS", role="square"),
+        size("MPI", "pfet", "thick", d="IDLE", g="XB", s="PVDD", b="PVDD", role="output"),
+        size("MNI", "nfet", "thick", d="IDLE", g="XB", s="VSS", b="VSS", role="output"),
     ))
 
 
@@ -164,7 +190,7 @@ def _sizer(table, cell_name, source):
 
 
 def cells(sizing, source="sizing"):
-    """The gate-drive cells of one leg, by name, in signal order."""
+    """The gate-drive cells, by name, in signal order: one leg's, then the rail monitor that both share."""
     try:
         drive = sizing["gate_drive"]
         if not isinstance(drive, dict):
@@ -188,6 +214,7 @@ def cells(sizing, source="sizing"):
         _non_overlap(table("non_overlap")),
         _taper("taper_high", stages["high"], table("taper_high")),
         _taper("taper_low", stages["low"], table("taper_low")),
+        _rail_monitor(table(RAIL_MONITOR)),
     ]
     for cell in built:
         described = {device.name for device in cell.devices}
@@ -202,9 +229,23 @@ def half_bridge_instances():
     """Subcells of half_bridge and the nets on their ports."""
     return (
         Instance("xin", "input_inverters", {"IN": "IN", "INN": "INN", "INP": "INP", "VDD": "VDD", "VSS": "VSS"}),
-        Instance("xls", "level_shifter", {"INP": "INP", "INN": "INN", "S": "S", "PVDD": "PVDD", "VSS": "VSS"}),
+        Instance("xls", "level_shifter", {"INP": "INP", "INN": "INN", "IDLE": "IDLE", "S": "S", "PVDD": "PVDD",
+                                          "VSS": "VSS"}),
         Instance("xno", "non_overlap", {"S": "S", "NH": "NH", "NL": "NL", "PVDD": "PVDD", "VSS": "VSS"}),
         Instance("xth", "taper_high", {"IN": "NH", "OUT": "GH", "PVDD": "PVDD", "VSS": "VSS"}),
         Instance("xtl", "taper_low", {"IN": "NL", "OUT": "GL", "PVDD": "PVDD", "VSS": "VSS"}),
         Instance("xsw", "switch_leg", {"GH": "GH", "GL": "GL", "OUT": "OUT", "PVDD": "PVDD", "VSS": "VSS"}),
+    )
+
+
+def hbridge_instances():
+    """Subcells of hbridge: the two legs, mirrored in the layout, and the rail monitor."""
+    def leg(name, side):
+        return Instance(name, HALF_BRIDGE, {"IN": f"IN{side}", "IDLE": "IDLE", "OUT": f"OUT{side}", "VDD": "VDD",
+                                            "PVDD": "PVDD", "VSS": "VSS"})
+
+    return (
+        leg("xa", "A"),
+        leg("xb", "B"),
+        Instance("xmon", RAIL_MONITOR, {"VDD": "VDD", "IDLE": "IDLE", "PVDD": "PVDD", "VSS": "VSS"}),
     )

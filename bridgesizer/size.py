@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy
 
-from bridgesizer import equations, fit, gatedrive, wiring
+from bridgesizer import equations, fit, gatedrive, monitor, wiring
 from bridgesizer.design import load_design
 from bridgesizer.files import shown, write_json
 from bridgesizer.errors import DesignError, KitError
@@ -499,6 +499,9 @@ DRIVE_RULES = {
               "mean of the dead-time window, fastest against slowest corner",
     "block": "the strong device of each timing element resets its node with a time constant of "
              "block_tau_ps at the worst fitted R*W",
+    "rail_monitor": "the sense nfet's L leaves the largest least margin between the trip and release points "
+                    "and the window from the level shifter's lowest working rail to the lowest corner rail "
+                    "less monitor_ripple_v, at every process and both temperature ends",
     "fingers": "at most the switch finger width, an even count past one finger, at most switch.nf "
                "fingers an instance and more instances beyond",
 }
@@ -592,6 +595,14 @@ class GateDriveSizer:
                             for kind, role in DRIVE_ROLES.items()}
                      for temp in (design.temp_min_c, design.temp_max_c)}
         self.pull_down_um = self.pull_down_width()
+        self.monitor_ends = [monitor.End(process, temp, device_corner(table, DRIVE_ROLES["nfet"], process, temp),
+                                         device_corner(table, DRIVE_ROLES["pfet"], process, temp))
+                             for process in dict.fromkeys(corner.process for corner in corners)
+                             for temp in (design.temp_min_c, design.temp_max_c)]
+        self.corner_rails = {corner.process: corner.vdd_v for corner in corners}
+        self.monitor_l_um, self.monitor_low_v, self.monitor_high_v, self.monitor_points = monitor.choose_sense_l(
+            self.monitor_ends, self.drive, self.pvdd, (self.pull_down_um, THICK_L_UM),
+            [corner.vdd_v for corner in corners], self.corner_rails)
 
         # Take each device's kind from the cells themselves
         placeholder = self.widths(WIDTH_MIN_UM, WIDTH_MIN_UM)
@@ -678,8 +689,20 @@ class GateDriveSizer:
         latch = (drive.latch_w_um, drive.latch_l_um)
         cells["level_shifter"] = {
             "MN1": (pull_down, thick), "MN2": (pull_down, thick), "MP1": latch, "MP2": latch,
-            "MP3": (buffer * wp0, thick), "MN3": (buffer * wn0, thick),
+            "MP4": (2 * buffer * wp0, thick), "MP3": (2 * buffer * wp0, thick),
+            "MN3": (buffer * wn0, thick), "MN4": (buffer * wn0, thick),
         }
+
+        # Rail monitor: long sense and load devices, its output inverter drives both legs' IDLE inputs
+        small, load_l = drive.monitor_w_um, drive.monitor_load_l_um
+        idle_load = 2 * self.gate_cap([cells["level_shifter"]["MP4"], cells["level_shifter"]["MN4"]],
+                                      ("pfet", "nfet"))
+        output = self.strength(idle_load)
+        cells["rail_monitor"] = {"MNS": (small, self.monitor_l_um)}
+        for name in ("MPS1", "MPS2", "MPH1", "MPH2", "MPH3", "MPH4"):
+            cells["rail_monitor"][name] = (small, load_l)
+        cells["rail_monitor"] |= {"MPX": (small, thick), "MNX": (small, thick),
+                                  "MPI": (output * wp0, thick), "MNI": (output * wn0, thick)}
 
         # Input inverters on the logic rail drive the pull-downs
         inp_load = cg["nfet"] * pull_down
@@ -689,7 +712,7 @@ class GateDriveSizer:
             "MP1": (first_inv * wp0, THIN_L_UM), "MN1": (first_inv * wn0, THIN_L_UM),
             "MP2": (second * wp0, THIN_L_UM), "MN2": (second * wn0, THIN_L_UM),
         }
-        order = ("input_inverters", "level_shifter", "non_overlap", "taper_high", "taper_low")
+        order = ("input_inverters", "level_shifter", "non_overlap", "taper_high", "taper_low", "rail_monitor")
         return {name: cells[name] for name in order}
 
     def node_cap(self, cap_um, side):
@@ -913,6 +936,11 @@ class GateDriveSizer:
             pull = cells["level_shifter"]["MN1"]
             predicted["shifter_lowest_rail_v"][f"{self.slow_process}_{temp:g}c"] = round(
                 equations.lowest_rail(latch, n.kprime, pull[0], pull[1], n.vth), 3)
+        predicted["rail_monitor"] = {
+            name: {"trip_v": round(point.trip_v, 3), "release_v": round(point.release_v, 3),
+                   "shifter_lowest_v": round(point.shifter_lowest_v, 3),
+                   "static_ua": round(point.static_a * 1e6, 4)}
+            for name, point in self.monitor_points.items()}
         return predicted
 
     def driver_power(self, cells, corner):
@@ -949,6 +977,13 @@ def gate_drive(design, table, taper, switch_leg, finger_um, filter_):
         "output_threshold_v": round(timing["threshold"], 4),
         "dead_time_centre_ns": round(math.sqrt(design.gate_drive.dead_time_min_s
                                                * design.gate_drive.dead_time_max_s) * 1e9, 3),
+    }
+    section["basis"]["monitor"] = {
+        "sense_l_um": sizer.monitor_l_um,
+        "window_top_v": round(monitor.window(design.gate_drive, [corner.vdd_v for corner in design.limits.corners]),
+                              4),
+        "least_margin_below_mv": round(sizer.monitor_low_v * 1e3, 1),
+        "least_margin_above_mv": round(sizer.monitor_high_v * 1e3, 1),
     }
     section["predicted"] = predicted
     return section
@@ -1028,6 +1063,9 @@ def drive_lines(drive):
     ]
     for name, value in predicted["shifter_lowest_rail_v"].items():
         rows.append((f"shifter lowest rail ({name})", f"{value:.3f}", "V"))
+    for name, point in predicted["rail_monitor"].items():
+        rows.append((f"monitor trip / release / shifter ({name})",
+                     f"{point['trip_v']:.3f} / {point['release_v']:.3f} / {point['shifter_lowest_v']:.3f}", "V"))
     for name, dead in predicted["dead_time_ns"].items():
         rows.append((f"dead time, rise / fall ({name})", f"{dead['rising']:.2f} / {dead['falling']:.2f}", "ns"))
     for name, errors in predicted["duty_error_pct"].items():

@@ -51,8 +51,9 @@ class Trunk:
 
 def read_description(sizing: dict, source: str) -> tuple:
     """The gate-drive cells and half_bridge's instances, checked for one placement each."""
-    cells = gatedrive.cells(sizing, source)
     instances = gatedrive.half_bridge_instances()
+    used = {instance.cell for instance in instances}
+    cells = {name: cell for name, cell in gatedrive.cells(sizing, source).items() if name in used}
     for port in (GUARD_NET, WELL_NET):
         if port not in gatedrive.HALF_BRIDGE_PORTS:
             raise DesignError(f"{CELL} has no port {port} for its guard rings")
