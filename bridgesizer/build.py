@@ -10,6 +10,9 @@ from bridgesizer.schematic import switch_sizes
 
 VIEWS = ("schematic", "benches", "layout")
 
+# Cells that sign-off checks on their own, besides switch_leg
+NETLISTED = ("hbridge", "half_bridge", "level_shifter", "rail_monitor")
+
 
 def read_kit_name(design_path: Path) -> str:
     design = read_toml(design_path, "design file")
@@ -39,9 +42,10 @@ def build(design_path: Path, sizing_path: Path, out_root: Path, views=VIEWS) -> 
             schematic.write_switch_leg(sizing, staging / "xschem", source=str(sizing_path))
             schematic.netlist(staging / "xschem" / "switch_leg.sch", staging / "cells")
 
-            print(f"build: schematics of the gate drive and netlist of half_bridge ({kit})", flush=True)
-            half_bridge = schematic.write_gate_drive(sizing, staging / "xschem", source=str(sizing_path))
-            schematic.netlist(half_bridge, staging / "cells")
+            print(f"build: schematics of the gate drive and netlists of {', '.join(NETLISTED)} ({kit})", flush=True)
+            written = schematic.write_gate_drive(sizing, staging / "xschem", source=str(sizing_path))
+            for cell in NETLISTED:
+                schematic.netlist(written[f"{cell}.sch"], staging / "cells")
         if "benches" in views:
             from bridgesizer import benches
 

@@ -366,8 +366,30 @@ def _half_bridge_schematic(instances, symbols, kinds):
     return devices
 
 
+def _top_kinds(top, ports, instances, symbols, kinds):
+    """in, out or inout for each port of a cell of subcells, checked against its instances."""
+    for instance in instances:
+        if instance.cell not in kinds:
+            raise DesignError(f"{top}: instance {instance.name} is of {instance.cell}, which is no cell")
+        names = [name for name, *_ in symbols[instance.cell]]
+        if sorted(instance.nets) != sorted(names):
+            raise DesignError(f"{top}: instance {instance.name} connects {', '.join(instance.nets)}, "
+                              f"but {instance.cell} has ports {', '.join(names)}")
+    found = {}
+    for port in ports:
+        seen = {kinds[instance.cell][name] for instance in instances
+                for name, net in instance.nets.items() if net == port}
+        if not seen:
+            raise DesignError(f"{top}: port {port} reaches no instance")
+        if port in SUPPLY_PORTS or port in GROUND_PORTS or "inout" in seen:
+            found[port] = "inout"
+        else:
+            found[port] = "out" if "out" in seen else "in"
+    return found
+
+
 def render_gate_drive(sizing, source="the sizing"):
-    """Symbols and schematics of every gate-drive cell and of half_bridge, by file name."""
+    """Symbols and schematics of every gate-drive cell, of half_bridge and of hbridge, by file name."""
     cells = gate_drive_cells(sizing, source)
     environment = _templates()
     files = {}
@@ -386,39 +408,24 @@ def render_gate_drive(sizing, source="the sizing"):
             source=source, texts=texts, devices=devices,
             ports=_ports(cell.ports, kinds[cell.name], -2 * PITCH, PFET_ROW))
 
-    # half bridge
-    instances = gatedrive.half_bridge_instances()
-    top = gatedrive.HALF_BRIDGE
-    for instance in instances:
-        if instance.cell not in kinds:
-            raise DesignError(f"{top}: instance {instance.name} is of {instance.cell}, which is no cell")
-        ports = [name for name, *_ in symbols[instance.cell]]
-        if sorted(instance.nets) != sorted(ports):
-            raise DesignError(f"{top}: instance {instance.name} connects {', '.join(instance.nets)}, "
-                              f"but {instance.cell} has ports {', '.join(ports)}")
-    top_kinds = {}
-    for port in gatedrive.HALF_BRIDGE_PORTS:
-        seen = {kinds[instance.cell][name] for instance in instances
-                for name, net in instance.nets.items() if net == port}
-        if not seen:
-            raise DesignError(f"{top}: port {port} reaches no instance")
-        if port in SUPPLY_PORTS or port in GROUND_PORTS or "inout" in seen:
-            top_kinds[port] = "inout"
-        else:
-            top_kinds[port] = "out" if "out" in seen else "in"
-    box, pins = _symbol_layout(gatedrive.HALF_BRIDGE_PORTS, top_kinds)
-    files[f"{top}.sym"] = environment.get_template("cell.sym.j2").render(source=source, box=box, pins=pins)
-    files[f"{top}.sch"] = environment.get_template("cell.sch.j2").render(
-        source=source, texts=[], devices=_half_bridge_schematic(instances, symbols, kinds),
-        ports=_ports(gatedrive.HALF_BRIDGE_PORTS, top_kinds, -CELL_PITCH, 0))
+    # half bridge, then the whole block of two legs and the rail monitor
+    for top, ports, instances in ((gatedrive.HALF_BRIDGE, gatedrive.HALF_BRIDGE_PORTS,
+                                   gatedrive.half_bridge_instances()),
+                                  (gatedrive.HBRIDGE, gatedrive.HBRIDGE_PORTS, gatedrive.hbridge_instances())):
+        kinds[top] = _top_kinds(top, ports, instances, symbols, kinds)
+        box, pins = _symbol_layout(ports, kinds[top])
+        files[f"{top}.sym"] = environment.get_template("cell.sym.j2").render(source=source, box=box, pins=pins)
+        symbols[top] = symbol_pins(files[f"{top}.sym"])
+        files[f"{top}.sch"] = environment.get_template("cell.sch.j2").render(
+            source=source, texts=[], devices=_half_bridge_schematic(instances, symbols, kinds),
+            ports=_ports(ports, kinds[top], -CELL_PITCH, 0))
     return files
 
 
 def write_gate_drive(sizing, out_dir, source="the sizing"):
-    """Write the gate-drive cells' and half_bridge's .sym and .sch into out_dir; returns half_bridge.sch."""
+    """Write the gate-drive cells', half_bridge's and hbridge's .sym and .sch into out_dir; returns the paths."""
     files = render_gate_drive(sizing, source)
-    paths = {name: write_text(Path(out_dir) / name, text) for name, text in files.items()}
-    return paths[f"{gatedrive.HALF_BRIDGE}.sch"]
+    return {name: write_text(Path(out_dir) / name, text) for name, text in files.items()}
 
 
 def subcircuits(text):
@@ -491,7 +498,8 @@ def thin_devices_on_pvdd(text, top, rails=("VDD", "VSS")):
 
 
 def _expected_ports(name, sch):
-    fixed = {CELL: list(PORTS), gatedrive.HALF_BRIDGE: list(gatedrive.HALF_BRIDGE_PORTS)}
+    fixed = {CELL: list(PORTS), gatedrive.HALF_BRIDGE: list(gatedrive.HALF_BRIDGE_PORTS),
+             gatedrive.HBRIDGE: list(gatedrive.HBRIDGE_PORTS)}
     if name in fixed:
         return fixed[name]
     symbol = Path(sch).parent / f"{name}.sym"
@@ -524,20 +532,23 @@ def _check_hierarchy(text, cell, sch):
             raise NetlistError(f"{sch}: " + "; ".join(
                 f"{name} ({model}) is on {', '.join(nets)}, which PVDD reaches" for name, model, nets in exposed))
 
-    # hold half_bridge's instances to the description
-    if cell == gatedrive.HALF_BRIDGE:
-        held = {instance: (nets, subcell) for instance, nets, subcell in _instances(found[cell]["lines"])}
-        described = {instance.name: instance for instance in gatedrive.half_bridge_instances()}
+    # hold the instances of half_bridge and hbridge to the description
+    tops = {gatedrive.HALF_BRIDGE: gatedrive.half_bridge_instances, gatedrive.HBRIDGE: gatedrive.hbridge_instances}
+    for top, described_by in tops.items():
+        if top not in found:
+            continue
+        held = {instance: (nets, subcell) for instance, nets, subcell in _instances(found[top]["lines"])}
+        described = {instance.name: instance for instance in described_by()}
         if sorted(held) != sorted(described):
-            raise NetlistError(f"{sch}: {cell} holds {', '.join(sorted(held))}, "
+            raise NetlistError(f"{sch}: {top} holds {', '.join(sorted(held))}, "
                                f"not {', '.join(sorted(described))}")
         for name, instance in described.items():
             nets, subcell = held[name]
             if subcell != instance.cell:
-                raise NetlistError(f"{sch}: {name} is of {subcell}, not {instance.cell}")
+                raise NetlistError(f"{sch}: {top}.{name} is of {subcell}, not {instance.cell}")
             expected = [instance.nets.get(port, "?") for port in found[subcell]["ports"]]
             if nets != expected:
-                raise NetlistError(f"{sch}: {name} is '{' '.join(nets)} {subcell}', "
+                raise NetlistError(f"{sch}: {top}.{name} is '{' '.join(nets)} {subcell}', "
                                    f"not '{' '.join(expected)} {instance.cell}'")
 
 
