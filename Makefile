@@ -52,10 +52,13 @@ test: $(STAMP)
 check-fit: $(STAMP)
 	$(PYTHON) -m bridgesizer fit $(KIT) --check
 
-# Collector ring of the low-side array, and the guard ring of the logic corner clear of the switches
+# Collector rings of the low-side arrays, and the guard rings of the logic corners clear of the switches,
+# on the cells and on the whole block
 check-rings: $(STAMP)
 	$(PYTHON) -m bridgesizer.layout.rings collector $(BUILD)/gds/switch_leg.gds
 	$(PYTHON) -m bridgesizer.layout.rings guard $(BUILD)/gds/half_bridge.gds
+	$(PYTHON) -m bridgesizer.layout.rings collector $(BUILD)/gds/hbridge.gds
+	$(PYTHON) -m bridgesizer.layout.rings guard $(BUILD)/gds/hbridge.gds
 
 # Ron at ss_hot with each extracted resistor scaled by its layer's factor k; after signoff run,
 # whose tt figure it compares with

@@ -60,6 +60,7 @@ GATE_DRIVE_SCHEMA = {
     "ramp_current_ratio_nfet": (float, "fraction"),
     "ramp_current_ratio_pfet": (float, "fraction"),
     "timing_cap_l_um": (float, "positive"),
+    "shifter_flip_ratio": (float, "positive"),
     "monitor_ripple_v": (float, "not negative"),
     "monitor_w_um": (float, "positive"),
     "monitor_load_l_um": (float, "positive"),
@@ -141,6 +142,7 @@ class GateDriveDesign:
     release_l_um: dict
     ramp_current_ratio: dict
     timing_cap_l_um: float
+    shifter_flip_ratio: float
     monitor_ripple_v: float
     monitor_w_um: float
     monitor_load_l_um: float
@@ -296,6 +298,7 @@ def _gate_drive(values):
         release_l_um={"nfet": get("release_nfet_l_um"), "pfet": get("release_pfet_l_um")},
         ramp_current_ratio={"nfet": get("ramp_current_ratio_nfet"), "pfet": get("ramp_current_ratio_pfet")},
         timing_cap_l_um=get("timing_cap_l_um"),
+        shifter_flip_ratio=get("shifter_flip_ratio"),
         monitor_ripple_v=get("monitor_ripple_v"),
         monitor_w_um=get("monitor_w_um"),
         monitor_load_l_um=get("monitor_load_l_um"),

@@ -76,7 +76,7 @@ def evaluate(end, sense_l_um, drive, pvdd, shifter, rail_v):
     if trip is None or release is None:
         raise DesignError(f"the rail monitor never releases at {end.name} with a sense L of {sense_l_um:g} um")
     latch = p.current(drive.latch_w_um, drive.latch_l_um, pvdd, p.vth)
-    lowest = equations.lowest_rail(latch, n.kprime, shifter[0], shifter[1], n.vth)
+    lowest = equations.lowest_rail(latch, drive.shifter_flip_ratio * n.kprime, shifter[0], shifter[1], n.vth)
     static = p.current(width, LOAD_STACK * load_l, pvdd - rail_v, pvdd)
     return Point(trip, release, lowest, static)
 

@@ -935,7 +935,7 @@ class GateDriveSizer:
             latch = p.current(drive.latch_w_um, drive.latch_l_um, pvdd, p.vth)
             pull = cells["level_shifter"]["MN1"]
             predicted["shifter_lowest_rail_v"][f"{self.slow_process}_{temp:g}c"] = round(
-                equations.lowest_rail(latch, n.kprime, pull[0], pull[1], n.vth), 3)
+                equations.lowest_rail(latch, drive.shifter_flip_ratio * n.kprime, pull[0], pull[1], n.vth), 3)
         predicted["rail_monitor"] = {
             name: {"trip_v": round(point.trip_v, 3), "release_v": round(point.release_v, 3),
                    "shifter_lowest_v": round(point.shifter_lowest_v, 3),

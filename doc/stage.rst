@@ -54,6 +54,7 @@ The cell ``half_bridge`` holds one leg: its gate drive and one ``switch_leg``.
 port    direction   function
 ======  ==========  ===========================================
 IN      input       PWM of the leg on the logic rail
+IDLE    input       high holds the leg idle (PVDD domain, from the rail monitor)
 OUT     output      leg output to the filter
 VDD     supply      logic rail, 1.8 V
 PVDD    supply      3.3 V bridge supply
@@ -70,7 +71,8 @@ cell             contents
 ===============  =====================================================================
 input_inverters  two inverters of nfet_01v8 and pfet_01v8 on VDD, giving INN and INP
 level_shifter    cross-coupled g5v0d10v5 pfet latch, g5v0d10v5 pull-downs driven by
-                 INP and INN, and a buffer that gives S in the sense of IN
+                 INP and INN, and a NOR of the latch node OA and IDLE that gives S in
+                 the sense of IN and holds S low while IDLE is high
 non_overlap      NAND (NH, low turns the high side on) and NOR (NL, high turns the low
                  side on), each fed back through a sense inverter and a timing element
 taper_high       six inverters from NH to GH
@@ -160,32 +162,91 @@ Benches of one leg
    is the same deck with the whole list (benches/sky130/dead_full.sp) and runs
    outside CI.
 
-Blocks not built yet
---------------------
-
-The rules below bind the blocks when they are built. Each one answers a case of
-the second review of the plan (see the design review), and the case stays on
-the pending list until a bench shows it closed.
-
 Rail monitor
-   The monitor's force enters ahead of the non-overlap generator, on the
-   shifted input, so that a trip during switching still passes through the
-   interlock. Its trip and release points, over corners, both temperature ends
-   and mismatch, must lie above the lowest logic rail at which the level shifter
-   still flips and below the lowest specified logic rail less the largest ripple
-   that the jitter bench prints at ss_hot. The level shifter is therefore sized
-   in step 6 to flip at the monitor's lowest trip point less 100 mV, at ss and at
-   -40 C and 125 C, rather than only at the lowest specified rail. A monitor that
-   trips below the shifter's lowest working rail lets the latches hold a leg
-   high while the rail decays, which leaves about 3.15 V across the earpiece.
+------------
 
-   The window is checked on the gate-drive cells alone, where a slow ramp is
-   cheap. A bench ramps the logic rail up and down and prints, for each corner,
-   temperature and mismatch sample, the rail at which the shifter last follows
-   its input and the monitor's trip rail. The whole-block sequence bench keeps
-   its three cases, and one whole-block ramp at 50% duty, where normal switching
-   leaves 0 V across the load, runs at ss_hot outside CI.
+The cell ``rail_monitor`` (ports VDD, IDLE, PVDD and VSS) is one per block and
+drives the IDLE input of both legs. IDLE is high while the logic rail is absent
+or too low for the level shifter, and then S is held low in both legs, so both
+low sides are on and both high sides off. The force enters ahead of the
+non-overlap generator, so a trip during switching still passes through the
+interlock and its dead time.
 
-Whole-block duty check
-   One duty run at 10% duty at ss_hot on the whole block is checked against the
-   ``half_bridge`` run, within 0.05 percentage points.
+A long thick-oxide nfet (MNS) with its gate on VDD pulls the node X low against
+two long series pfets whose gates are also on VDD. As the rail rises the sense
+device strengthens and the load weakens (its source-gate voltage is PVDD less
+VDD), so the trip point moves less over the corners than a detector against a
+fixed load, and the static current at the nominal rail is about 0.05 uA. While
+X is high, a branch of four series pfets (the first switched by XB) adds to the
+load, so the release lies above the trip. Two inverters square X into IDLE.
+When the rail is absent or PVDD comes up first, X is pulled to PVDD and IDLE
+is high whatever state the latches power up in.
+
+The trip and release points must lie above the lowest rail at which the level
+shifter's latch still flips and below the lowest corner rail (1.62 V) less the
+ripple allowance ``monitor_ripple_v`` (0.15 V), at every process and at -40 C
+and 125 C. A monitor that releases below the shifter's lowest working rail lets
+a latch that powered up wrong drive a leg high while the rail crosses the gap,
+and one that trips below it lets the latches hold a leg high while the rail
+decays. ``bridgesizer size`` picks the sense device's L that leaves the largest
+least margin to both edges, from square-law currents with the fitted
+thresholds and transconductances and two ratios read once from ngspice at tt
+27 C (``monitor_current_ratio`` for the sense current, ``monitor_hysteresis_ratio``
+for the hysteresis branch). It records the predicted trip, release, shifter
+rail and static current at each process and temperature end in
+``gate_drive.predicted.rail_monitor``, and stops with an error that names both
+edges when no L leaves a window. The level shifter keeps its own rule (four
+times the latch current at 1.52 V), so the shifter's lowest working rail is the
+lower edge of the window rather than a figure sized to it.
+
+The window is a row of the project's own configuration and is checked on the
+extracted ``level_shifter`` and ``rail_monitor`` cells alone, where a slow ramp
+is cheap. The monitor bench ramps VDD down and up with the shifter's inputs
+toggled at every step, and ``python3 -m bridgesizer.railwindow`` prints the
+trip and release points, the shifter's lowest working rail and the two margins
+at each corner, at -40 C and 125 C, and for 8 mismatch samples.
+
+Whole block
+-----------
+
+The top cell ``hbridge`` holds two ``half_bridge`` cells, the second mirrored,
+and the rail monitor.
+
+======  ==========  ===========================================
+port    direction   function
+======  ==========  ===========================================
+INA     input       PWM of leg A on the logic rail
+INB     input       PWM of leg B on the logic rail
+OUTA    output      leg A output to the filter and load
+OUTB    output      leg B output to the filter and load
+VDD     supply      logic rail, 1.8 V
+PVDD    supply      3.3 V bridge supply
+VSS     ground      the one ground of the block
+======  ==========  ===========================================
+
+The two grounds of each leg and the monitor's are kept apart in metal and
+joined once, at the VSS pin, and every port is labelled on met5. The guard-ring
+and collector-ring checks of ``make check-rings KIT=sky130`` run on the whole
+block as well as on the cells.
+
+Benches of the whole block
+   The ron bench drives INA and INB (one leg high, the other low) and forces
+   80 mA through each conducting path in turn, so the path resistance is taken
+   with the drivers on. The sequence bench loads each output with 144 uH and
+   the two with 140.7 nF and 32 ohm, and runs four cases of the logic rail: a
+   2 us ramp up and down while switching at the 100 mW duty, a 100 us ramp with
+   the inputs static low and each latch started in its wrong state by
+   .nodeset, a collapse within 100 ns while leg A is high, and PVDD ramped up
+   with the logic rail absent. Each case prints out_diff_mv. In the two
+   switching cases normal operation already puts about 1.79 V across the load,
+   so the figure is the DC of the bridge outputs after the rail is gone, and in
+   the two static cases it is the largest voltage across the load over the
+   case. One duty window at 10% at ss_hot on the whole block is held against the
+   ``half_bridge`` run at the same duty and corner within 0.05 percentage points
+   (``bridgesizer compare``).
+
+Not built yet
+-------------
+
+One whole-block ramp of the logic rail at 50% duty, where normal switching
+leaves 0 V across the load, is planned at ss_hot outside CI and is not built.
