@@ -87,7 +87,9 @@ Level shifter
    less 0.1 V (1.52 V), at the slow process and at -40 C and 125 C. Each
    pull-down carries ``shifter_drive_ratio`` times the current of the latch
    pfet that holds against it, with the other latch pfet at its threshold.
-   The sizing predicts the lowest rail at which the latch still flips.
+   The sizing predicts the lowest rail at which the latch still flips, with
+   the pull-down's square-law current scaled by ``shifter_flip_ratio``, which
+   was read once from ngspice at tt 27 C (the latch flipped at 0.93 V there).
 
 Non-overlap generator
    Each feedback path holds a set and reset timing element. The element of the
