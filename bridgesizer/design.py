@@ -70,6 +70,8 @@ GATE_DRIVE_SCHEMA = {
 
 MIN_WIDTH_UM = 0.42
 THICK_L_MIN_UM = 0.5
+# Longest L of the continuous g5v0d10v5 models' last bin (20.2 um), on the 0.5 um search grid
+THICK_L_MAX_UM = 20.0
 
 
 @dataclass(frozen=True)
@@ -372,8 +374,13 @@ def _consistent_gate_drive(design):
                               ("latch_l_um", drive.latch_l_um, THICK_L_MIN_UM),
                               ("release_nfet_l_um", drive.release_l_um["nfet"], THICK_L_MIN_UM),
                               ("release_pfet_l_um", drive.release_l_um["pfet"], THICK_L_MIN_UM),
-                              ("timing_cap_l_um", drive.timing_cap_l_um, THICK_L_MIN_UM)):
+                              ("timing_cap_l_um", drive.timing_cap_l_um, THICK_L_MIN_UM),
+                              ("monitor_w_um", drive.monitor_w_um, MIN_WIDTH_UM),
+                              ("monitor_load_l_um", drive.monitor_load_l_um, THICK_L_MIN_UM)):
         if value < least:
             raise DesignError(f"{path}: gate_drive.{key} = {value:g} is below the kit's {least:g} um")
+    if drive.monitor_load_l_um > THICK_L_MAX_UM:
+        raise DesignError(f"{path}: gate_drive.monitor_load_l_um = {drive.monitor_load_l_um:g} is above the "
+                          f"{THICK_L_MAX_UM:g} um that the kit's thick-oxide models take")
     if drive.logic_fanout <= 1:
         raise DesignError(f"{path}: gate_drive.logic_fanout = {drive.logic_fanout:g} must exceed 1")

@@ -385,6 +385,15 @@ def _top_kinds(top, ports, instances, symbols, kinds):
             found[port] = "inout"
         else:
             found[port] = "out" if "out" in seen else "in"
+
+    # every inner net needs an instance that drives it
+    for net in dict.fromkeys(net for instance in instances for net in instance.nets.values()):
+        if net in ports:
+            continue
+        driven = [instance.name for instance in instances for name, inner in instance.nets.items()
+                  if inner == net and kinds[instance.cell][name] in ("out", "inout")]
+        if not driven:
+            raise DesignError(f"{top}: inner net {net} is driven by no instance")
     return found
 
 

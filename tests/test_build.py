@@ -109,3 +109,29 @@ def test_layout_view_writes_the_wiring_ledger(tmp_path, design, monkeypatch):
     assert (final / "gds" / "switch_leg.gds").is_file()
     assert (final / "gds" / "half_bridge.gds").is_file()
     assert not (tmp_path / "out" / "sky130.staging").exists()
+
+
+def test_schematic_view_netlists_every_signed_off_cell(tmp_path, design, monkeypatch):
+    print("build: the schematic view of the committed sizing")
+    monkeypatch.chdir(tmp_path)
+    sizing = tmp_path / "build" / "sky130" / "sizing.json"
+    sizing.parent.mkdir(parents=True)
+    sizing.write_text((ROOT / "data" / "sky130" / "sizing.json").read_text())
+    final = build.build(design.relative_to(tmp_path), sizing.relative_to(tmp_path), tmp_path / "out",
+                        views=("schematic",))
+    cells = sorted(path.name for path in (final / "cells").iterdir())
+    print(f"build: {', '.join(cells)}")
+    assert cells == sorted(f"{cell}.spice" for cell in (*build.NETLISTED, "switch_leg"))
+    for name in cells:
+        assert (final / "cells" / name).read_text() == (ROOT / "cells" / "sky130" / name).read_text(), name
+    for path in sorted((ROOT / "xschem" / "sky130").iterdir()):
+        assert (final / "xschem" / path.name).read_text() == path.read_text(), path.name
+    assert sorted(path.name for path in (final / "xschem").iterdir()) == sorted(
+        path.name for path in (ROOT / "xschem" / "sky130").iterdir())
+
+
+def test_schematic_view_without_gate_drive_leaves_nothing(tmp_path, design):
+    with pytest.raises(DesignError, match="no gate_drive section"):
+        build.build(design, write_sizing(tmp_path, SIZING), tmp_path / "out", views=("schematic",))
+    assert not (tmp_path / "out" / "sky130").exists()
+    assert not (tmp_path / "out" / "sky130.staging").exists()

@@ -47,6 +47,19 @@ def test_design_case_loads():
 def test_committed_design_loads():
     design = load_design(Path(__file__).parents[1] / "designs" / "sky130.toml")
     assert design.limits.path_res_max_ohm == 1.5
+    drive = design.gate_drive
+    assert (drive.monitor_ripple_v, drive.monitor_w_um, drive.monitor_load_l_um) == (0.15, 0.42, 20.0)
+    assert (drive.monitor_current_ratio, drive.monitor_hysteresis_ratio) == (1.15, 3.2)
+
+
+def test_gate_drive_table_is_optional():
+    assert load_design(DESIGN).gate_drive is None
+
+
+def test_gate_drive_that_is_no_table(tmp_path):
+    path = variant(tmp_path, {r"^kit = \"sky130\"$": "kit = \"sky130\"\ngate_drive = 3"})
+    with pytest.raises(DesignError, match="gate_drive must be a table"):
+        load_design(path)
 
 
 def test_limits_case_is_the_locked_specification():

@@ -15,7 +15,8 @@ REPO = Path(__file__).parents[1]
 CASES = Path(__file__).parent / "cases"
 FIT = REPO / "data" / "sky130" / "device_fit.csv"
 MODELS = {"nfet": 1010.0, "pfet": 1010.0}
-CELLS = ("input_inverters", "level_shifter", "non_overlap", "taper_high", "taper_low")
+CELLS = ("input_inverters", "level_shifter", "non_overlap", "taper_high", "taper_low", "rail_monitor")
+MONITOR_ENDS = ("tt_-40c", "tt_125c", "ss_-40c", "ss_125c", "ff_-40c", "ff_125c")
 
 
 def drive_table():
@@ -241,9 +242,60 @@ def test_designed_delay_and_sizes_reach_the_cells(sizing):
     assert delays["d"] == max(delays["rising"], delays["falling"])
     cells = gatedrive.cells(sizing)
     assert list(cells) == list(CELLS)
-    for device in cells["non_overlap"].devices + cells["level_shifter"].devices:
+    for device in cells["non_overlap"].devices + cells["level_shifter"].devices + cells["rail_monitor"].devices:
         assert device.oxide == "thick" and device.l_um >= 0.5
     assert {device.oxide for device in cells["input_inverters"].devices} == {"thin"}
+
+
+def test_shifter_nor_devices_follow_the_buffer(sizing):
+    shifter = sizing["gate_drive"]["level_shifter"]
+    # MP4 in series with MP3 is doubled like it, MN4 in parallel with MN3 matches it
+    assert total_width(shifter["MP4"]) == pytest.approx(total_width(shifter["MP3"]))
+    assert total_width(shifter["MN4"]) == pytest.approx(total_width(shifter["MN3"]))
+    assert total_width(shifter["MP3"]) == pytest.approx(4 * total_width(shifter["MN3"]), abs=0.02)
+
+
+def test_rail_monitor_sizes_from_the_design(sizing):
+    drive = sizing["gate_drive"]
+    monitor = drive["rail_monitor"]
+    basis = drive["basis"]["monitor"]
+    print(f"gate drive: monitor sense L {basis['sense_l_um']} um, window top {basis['window_top_v']} V")
+    assert monitor["MNS"] == {"finger_w_um": 0.42, "l_um": basis["sense_l_um"], "nf": 1, "instances": 1}
+    for name in ("MPS1", "MPS2", "MPH1", "MPH2", "MPH3", "MPH4"):
+        assert monitor[name] == {"finger_w_um": 0.42, "l_um": 20.0, "nf": 1, "instances": 1}, name
+    for name in ("MPX", "MNX"):
+        assert monitor[name] == {"finger_w_um": 0.42, "l_um": 0.5, "nf": 1, "instances": 1}, name
+    assert 0.5 <= basis["sense_l_um"] <= 20.0
+    assert basis["window_top_v"] == pytest.approx(1.47)
+
+
+def test_monitor_output_drives_both_legs(sizing, table):
+    # IDLE carries MP4 and MN4 of two level shifters, at the fan-out of the unit inverter
+    cg_n, cg_p = largest(table, "nfet_hv", "cg_ff_per_um"), largest(table, "pfet_hv", "cg_ff_per_um")
+    drive = sizing["gate_drive"]
+    shifter, monitor = drive["level_shifter"], drive["rail_monitor"]
+    load = 2 * (total_width(shifter["MP4"]) * cg_p + total_width(shifter["MN4"]) * cg_n)
+    strength = max(1.0, load / (3 * (cg_n + 2 * cg_p)))
+    assert total_width(monitor["MNI"]) == pytest.approx(strength, abs=0.01)
+    assert total_width(monitor["MPI"]) == pytest.approx(2 * strength, abs=0.01)
+
+
+def test_monitor_window_holds_at_every_end(sizing):
+    drive = sizing["gate_drive"]
+    predicted, basis = drive["predicted"]["rail_monitor"], drive["basis"]["monitor"]
+    assert sorted(predicted) == sorted(MONITOR_ENDS)
+    low = min(min(end["trip_v"], end["release_v"]) - end["shifter_lowest_v"] for end in predicted.values())
+    high = min(basis["window_top_v"] - max(end["trip_v"], end["release_v"]) for end in predicted.values())
+    print(f"gate drive: monitor {low * 1e3:.1f} mV over the shifter, {high * 1e3:.1f} mV under the top")
+    for name, end in predicted.items():
+        assert end["shifter_lowest_v"] < end["trip_v"] < end["release_v"] < basis["window_top_v"], name
+        assert 0 < end["static_ua"] < 2, name
+    assert low * 1e3 == pytest.approx(basis["least_margin_below_mv"], abs=1.0)
+    assert high * 1e3 == pytest.approx(basis["least_margin_above_mv"], abs=1.0)
+
+    # the shifter's lowest rail at the slow ends is the one that sized its pull-downs
+    for name, rail in drive["predicted"]["shifter_lowest_rail_v"].items():
+        assert predicted[name]["shifter_lowest_v"] == pytest.approx(rail, abs=2e-3), name
 
 
 # Bad inputs
@@ -283,4 +335,5 @@ def test_size_verb_prints_the_gate_drive(tmp_path, capsys):
     assert cli(["size", str(design_with(tmp_path)), "--fit", str(FIT), "--out", str(out)]) == 0
     printed = capsys.readouterr().out
     assert "designed delay d" in printed and "shifter lowest rail (ss_-40c)" in printed
+    assert "monitor trip / release / shifter (ff_125c)" in printed
     assert '"gate_drive"' in out.read_text()

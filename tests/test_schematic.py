@@ -2,6 +2,7 @@
 
 import copy
 import dataclasses
+import json
 import os
 import re
 import stat
@@ -181,12 +182,16 @@ def test_kit_without_xschem_setup_fails(tmp_path, monkeypatch):
 
 GATE_DRIVE_DEVICES = {
     "input_inverters": "MP1 MN1 MP2 MN2",
-    "level_shifter": "MN1 MN2 MP1 MP2 MP3 MN3",
+    "level_shifter": "MN1 MN2 MP1 MP2 MP4 MP3 MN3 MN4",
     "non_overlap": "MPA1 MPA2 MNA1 MNA2 MPO1 MPO2 MNO1 MNO2 MPH MNH MPL MNL "
                    "MPTH MNTH MCH MPFL MNFL MPTL MNTL MCL MPFH MNFH",
     "taper_high": "MP1 MN1 MP2 MN2 MP3 MN3 MP4 MN4",
     "taper_low": "MP1 MN1 MP2 MN2 MP3 MN3 MP4 MN4",
+    "rail_monitor": "MNS MPS1 MPS2 MPH1 MPH2 MPH3 MPH4 MPX MNX MPI MNI",
 }
+HALF_BRIDGE_CELLS = [instance.cell for instance in gatedrive.half_bridge_instances()]
+HBRIDGE_PORTS = {"hbridge": gatedrive.HBRIDGE_PORTS, "half_bridge": gatedrive.HALF_BRIDGE_PORTS,
+                 "switch_leg": schematic.PORTS}
 
 
 def gate_drive_sizing():
@@ -205,6 +210,8 @@ def gate_drive_sizing():
     drive["taper_high"]["MP4"].update(finger_w_um=12.5, nf=4, instances=3)
     drive["taper_high"]["MN4"].update(finger_w_um=10.25, nf=2, instances=2)
     drive["taper_low"]["MP4"].update(nf=6, instances=2)
+    for name in ("MNS", "MPS1", "MPS2", "MPH1", "MPH2", "MPH3", "MPH4"):
+        drive["rail_monitor"][name].update(finger_w_um=0.42, l_um=20.0)
     sizing["gate_drive"] = drive
     return sizing
 
@@ -261,11 +268,14 @@ def gate_drive_views(tmp_path):
 
 
 def test_gate_drive_writes_every_symbol_and_schematic(gate_drive_views):
-    print("schematic: gate-drive cells and half_bridge written")
-    _, folder = gate_drive_views
+    print("schematic: gate-drive cells, half_bridge and hbridge written")
+    sizing, folder = gate_drive_views
     names = sorted(path.name for path in folder.iterdir())
-    cells = [*GATE_DRIVE_DEVICES, "half_bridge", "switch_leg"]
+    cells = [*GATE_DRIVE_DEVICES, "half_bridge", "hbridge", "switch_leg"]
     assert names == sorted(f"{cell}.{kind}" for cell in cells for kind in ("sch", "sym"))
+    written = schematic.write_gate_drive(sizing, folder)
+    assert sorted(written) == sorted(name for name in names if not name.startswith("switch_leg."))
+    assert all(path == folder / name for name, path in written.items())
     for name in names:
         text = (folder / name).read_text()
         assert text.startswith("v {xschem version=")
@@ -315,17 +325,19 @@ def test_cell_devices_stand_in_role_columns(gate_drive_views, cell):
 
 @pytest.mark.parametrize("cell, pins", [
     ("input_inverters", "IN:in INN:out INP:out VDD:inout VSS:inout"),
-    ("level_shifter", "INP:in INN:in S:out PVDD:inout VSS:inout"),
+    ("level_shifter", "INP:in INN:in IDLE:in S:out PVDD:inout VSS:inout"),
     ("non_overlap", "S:in NH:out NL:out PVDD:inout VSS:inout"),
     ("taper_high", "IN:in OUT:out PVDD:inout VSS:inout"),
     ("taper_low", "IN:in OUT:out PVDD:inout VSS:inout"),
-    ("half_bridge", "IN:in OUT:inout VDD:inout PVDD:inout VSS:inout"),
+    ("rail_monitor", "VDD:inout IDLE:out PVDD:inout VSS:inout"),
+    ("half_bridge", "IN:in IDLE:in OUT:inout VDD:inout PVDD:inout VSS:inout"),
+    ("hbridge", "INA:in INB:in OUTA:inout OUTB:inout VDD:inout PVDD:inout VSS:inout"),
 ])
 def test_cell_symbol_pins_in_port_order(gate_drive_views, cell, pins):
     sizing, folder = gate_drive_views
     text = (folder / f"{cell}.sym").read_text()
     assert " ".join(f"{name}:{direction}" for name, _, _, direction in schematic.symbol_pins(text)) == pins
-    ports = gatedrive.HALF_BRIDGE_PORTS if cell == "half_bridge" else gatedrive.cells(sizing)[cell].ports
+    ports = HBRIDGE_PORTS[cell] if cell in HBRIDGE_PORTS else gatedrive.cells(sizing)[cell].ports
     assert [pin.split(":")[0] for pin in pins.split()] == list(ports)
     assert "type=subcircuit" in text
 
@@ -336,14 +348,33 @@ def test_half_bridge_schematic_wires_each_cell_once(gate_drive_views):
     text, instances = read_schematic(folder / "half_bridge.sch", lambda symbol: folder)
     wanted = {instance.name: instance for instance in gatedrive.half_bridge_instances()}
     assert sorted(instances) == sorted(wanted)
-    assert sorted(found["symbol"] for found in instances.values()) == sorted(
-        [*GATE_DRIVE_DEVICES, "switch_leg"])
+    assert sorted(found["symbol"] for found in instances.values()) == sorted(HALF_BRIDGE_CELLS)
+    assert "rail_monitor" not in HALF_BRIDGE_CELLS
     for name, instance in wanted.items():
         found = instances[name]
         assert found["symbol"] == instance.cell
         assert dict(zip(found["pins"], found["nets"])) == instance.nets
     ports = re.findall(r"^C \{devices/(i?o?pin)\.sym\} .*lab=(\w+)\}$", text, re.MULTILINE)
-    assert ports == [("ipin", "IN"), ("iopin", "OUT"), ("iopin", "VDD"), ("iopin", "PVDD"), ("iopin", "VSS")]
+    assert ports == [("ipin", "IN"), ("ipin", "IDLE"), ("iopin", "OUT"), ("iopin", "VDD"), ("iopin", "PVDD"),
+                     ("iopin", "VSS")]
+
+
+def test_hbridge_schematic_wires_both_legs_and_the_monitor(gate_drive_views):
+    print("schematic: hbridge instances and their nets")
+    _, folder = gate_drive_views
+    text, instances = read_schematic(folder / "hbridge.sch", lambda symbol: folder)
+    wanted = {instance.name: instance for instance in gatedrive.hbridge_instances()}
+    assert sorted(instances) == ["xa", "xb", "xmon"]
+    for name, cell, nets in (("xa", "half_bridge", "INA IDLE OUTA VDD PVDD VSS"),
+                             ("xb", "half_bridge", "INB IDLE OUTB VDD PVDD VSS"),
+                             ("xmon", "rail_monitor", "VDD IDLE PVDD VSS")):
+        found = instances[name]
+        assert found["symbol"] == cell == wanted[name].cell
+        assert found["nets"] == nets.split(), name
+        assert dict(zip(found["pins"], found["nets"])) == wanted[name].nets
+    ports = re.findall(r"^C \{devices/(i?o?pin)\.sym\} .*lab=(\w+)\}$", text, re.MULTILINE)
+    assert ports == [("ipin", "INA"), ("ipin", "INB"), ("iopin", "OUTA"), ("iopin", "OUTB"), ("iopin", "VDD"),
+                     ("iopin", "PVDD"), ("iopin", "VSS")]
 
 
 def change(path, value):
@@ -383,6 +414,12 @@ DELETE = object()
     (change("taper.high.stages", 5), "one even stage count"),
     (change("taper.low.stages", 6), "one even stage count"),
     (change("taper", DELETE), "taper stage count"),
+    (change("gate_drive.rail_monitor", DELETE), "gate_drive has no 'rail_monitor' cell"),
+    (change("gate_drive.rail_monitor.MPH4", DELETE), "gate_drive.rail_monitor.MPH4 lacks or garbles"),
+    (change("gate_drive.level_shifter.MN4", DELETE), "gate_drive.level_shifter.MN4 lacks or garbles"),
+    (change("gate_drive.rail_monitor.MNS.l_um", 0.499), "below the kit's 0.5 um"),
+    (change("gate_drive.rail_monitor.MPH5", {"finger_w_um": 0.42, "l_um": 20.0}),
+     "gate_drive.rail_monitor sizes MPH5, which the cell does not hold"),
 ])
 def test_garbled_gate_drive_is_refused(tmp_path, edit, message):
     sizing = gate_drive_sizing()
@@ -426,6 +463,14 @@ def described_cells(monkeypatch, edit):
     (lambda cells: {"taper_high": dataclasses.replace(cells["taper_high"], devices=cells["taper_high"].devices + (
         dataclasses.replace(cells["taper_high"].devices[0], name="MP4_1"),))},
      "taper_high: instance names MP4_1 are used twice"),
+    (lambda cells: {"rail_monitor": dataclasses.replace(cells["rail_monitor"], devices=tuple(
+        dataclasses.replace(device, oxide="thin") if device.name == "MNS" else device
+        for device in cells["rail_monitor"].devices))},
+     r"rail_monitor.MNS: thin-oxide sky130_fd_pr__nfet_01v8 in the PVDD domain"),
+    (lambda cells: {"level_shifter": dataclasses.replace(cells["level_shifter"], devices=tuple(
+        dataclasses.replace(device, g="OA") if device.g == "IDLE" else device
+        for device in cells["level_shifter"].devices))},
+     "level_shifter: port IDLE reaches no device"),
 ])
 def test_inconsistent_description_is_refused(tmp_path, monkeypatch, edit, message):
     described_cells(monkeypatch, edit)
@@ -451,6 +496,34 @@ def test_inconsistent_half_bridge_is_refused(tmp_path, monkeypatch, instances, m
     monkeypatch.setattr(gatedrive, "half_bridge_instances", lambda: instances(found))
     with pytest.raises(DesignError, match=message):
         schematic.write_gate_drive(gate_drive_sizing(), tmp_path / "xschem")
+    assert not (tmp_path / "xschem").exists()
+
+
+@pytest.mark.parametrize("instances, message", [
+    (lambda found: found[:2] + (gatedrive.Instance("xmon", "rail_sensor", {}),),
+     "hbridge: instance xmon is of rail_sensor, which is no cell"),
+    (lambda found: (dataclasses.replace(found[0], nets={port: net for port, net in found[0].nets.items()
+                                                        if port != "IDLE"}),) + found[1:],
+     "hbridge: instance xa connects IN, OUT, VDD, PVDD, VSS, but half_bridge has ports IN, IDLE, OUT, VDD, "
+     "PVDD, VSS"),
+    (lambda found: found[1:], "hbridge: port INA reaches no instance"),
+    (lambda found: (found[0], dataclasses.replace(found[1], nets=found[1].nets | {"OUT": "OUTA"}), found[2]),
+     "hbridge: port OUTB reaches no instance"),
+])
+def test_inconsistent_hbridge_is_refused(tmp_path, monkeypatch, instances, message):
+    found = gatedrive.hbridge_instances()
+    print(f"schematic: hbridge described wrongly, expecting '{message}'")
+    monkeypatch.setattr(gatedrive, "hbridge_instances", lambda: instances(found))
+    with pytest.raises(DesignError, match=message):
+        schematic.write_gate_drive(gate_drive_sizing(), tmp_path / "xschem")
+    assert not (tmp_path / "xschem").exists()
+
+
+def test_hbridge_without_the_monitor_is_refused(tmp_path, monkeypatch):
+    found = gatedrive.hbridge_instances()
+    monkeypatch.setattr(gatedrive, "hbridge_instances", lambda: found[:2])
+    with pytest.raises(DesignError, match="IDLE"):
+        schematic.write_gate_drive(gate_drive_sizing(), tmp_path / "xschem")
 
 
 def netlist_lines(text):
@@ -468,8 +541,8 @@ def test_half_bridge_netlist_holds_every_subcircuit(gate_drive_views, tmp_path, 
     headers = re.findall(r"^\.subckt (\S+) (.*)$", text, re.MULTILINE)
     print("\n".join(f".subckt {name} {ports}" for name, ports in headers))
     cells = gatedrive.cells(sizing)
-    assert headers[0] == ("half_bridge", "IN OUT VDD PVDD VSS")
-    wanted = {name: " ".join(cell.ports) for name, cell in cells.items()}
+    assert headers[0] == ("half_bridge", "IN IDLE OUT VDD PVDD VSS")
+    wanted = {name: " ".join(cell.ports) for name, cell in cells.items() if name in HALF_BRIDGE_CELLS}
     wanted["switch_leg"] = "GH GL OUT PVDD VSS"
     assert dict(headers[1:]) == wanted and len(headers) == 1 + len(wanted)
     assert len(re.findall(r"^\.ends$", text, re.MULTILINE)) == len(headers)
@@ -477,6 +550,8 @@ def test_half_bridge_netlist_holds_every_subcircuit(gate_drive_views, tmp_path, 
     # every device instance once, with its nets and size
     found = netlist_lines(text)
     for cell, devices in described(sizing).items():
+        if cell not in HALF_BRIDGE_CELLS:
+            continue
         lines = sorted(found[cell])
         wanted_lines = sorted(f"X{name} {' '.join(device['nets'])} {device['model']} L={device['l']} "
                               f"W={device['w']} nf={device['nf']} m=1" for name, device in devices.items())
@@ -492,10 +567,38 @@ def test_half_bridge_netlist_holds_every_subcircuit(gate_drive_views, tmp_path, 
     assert thin == ["xin.XMP1", "xin.XMP2", "xin.XMN1", "xin.XMN2"]
 
 
+def test_hbridge_netlist_holds_both_legs_and_the_monitor(gate_drive_views, tmp_path, empty_home):
+    print("schematic: xschem netlist of hbridge, its legs and the rail monitor")
+    sizing, folder = gate_drive_views
+    text = schematic.netlist(folder / "hbridge.sch", tmp_path / "cells").read_text()
+    assert text.startswith("* hbridge: generated by bridgesizer build")
+    headers = re.findall(r"^\.subckt (\S+) (.*)$", text, re.MULTILINE)
+    print("\n".join(f".subckt {name} {ports}" for name, ports in headers))
+    assert headers[0] == ("hbridge", "INA INB OUTA OUTB VDD PVDD VSS")
+    cells = gatedrive.cells(sizing)
+    wanted = {name: " ".join(cell.ports) for name, cell in cells.items()}
+    wanted |= {"half_bridge": "IN IDLE OUT VDD PVDD VSS", "switch_leg": "GH GL OUT PVDD VSS"}
+    assert dict(headers[1:]) == wanted and len(headers) == 1 + len(wanted)
+
+    # the two legs share IDLE with the monitor's output
+    found = netlist_lines(text)
+    assert sorted(found["hbridge"]) == ["xa INA IDLE OUTA VDD PVDD VSS half_bridge",
+                                        "xb INB IDLE OUTB VDD PVDD VSS half_bridge",
+                                        "xmon VDD IDLE PVDD VSS rail_monitor"]
+    monitor = sorted(f"X{name} {' '.join(device['nets'])} {device['model']} L={device['l']} W={device['w']} "
+                     f"nf={device['nf']} m=1" for name, device in described(sizing)["rail_monitor"].items())
+    assert sorted(found["rail_monitor"]) == monitor
+    assert schematic.thin_devices_on_pvdd(text, "hbridge") == []
+    flat = schematic.flat_devices(text, "hbridge")
+    thin = sorted(name for name, _, model in flat if model.endswith("01v8"))
+    assert thin == sorted(f"{leg}.xin.X{name}" for leg in ("xa", "xb") for name in ("MP1", "MP2", "MN1", "MN2"))
+    assert len([name for name, *_ in flat if name.startswith("xmon.")]) == len(monitor)
+
+
 def test_half_bridge_without_switch_leg_fails(tmp_path, empty_home):
-    sch = schematic.write_gate_drive(gate_drive_sizing(), tmp_path / "xschem")
+    written = schematic.write_gate_drive(gate_drive_sizing(), tmp_path / "xschem")
     with pytest.raises(schematic.NetlistError, match=r"no symbol for switch_leg \(instance xsw\)"):
-        schematic.netlist(sch, tmp_path / "cells")
+        schematic.netlist(written["half_bridge.sch"], tmp_path / "cells")
     assert list((tmp_path / "cells").iterdir()) == []
 
 
@@ -506,13 +609,13 @@ def test_committed_switch_leg_netlist_is_unchanged(tmp_path, empty_home):
 
 
 def test_half_bridge_operating_points(gate_drive_views, tmp_path, empty_home):
-    print("schematic: ngspice operating points of half_bridge, IN low then high, tt")
+    print("schematic: ngspice operating points of half_bridge, IN low then high, then IDLE high, tt")
     _, folder = gate_drive_views
     netlist = schematic.netlist(folder / "half_bridge.sch", tmp_path / "cells")
-    states = {"low": 0, "high": 1.8}
-    measures = "\n".join(f"alter vin dc = {volts}\nop\n" + "\n".join(
+    states = {"low": (0, 0), "high": (1.8, 0), "idle": (1.8, 3.3)}
+    measures = "\n".join(f"alter vin dc = {volts}\nalter vidle dc = {idle}\nop\n" + "\n".join(
         f'echo "{state}_{node} = $&v({probe})"' for node, probe in
-        (("out", "out"), ("gh", "xleg.gh"), ("gl", "xleg.gl"))) for state, volts in states.items())
+        (("out", "out"), ("gh", "xleg.gh"), ("gl", "xleg.gl"))) for state, (volts, idle) in states.items())
     deck = f"""* half_bridge operating points at tt
 .lib "{get_kit('sky130').model_lib}" tt
 .include "{netlist}"
@@ -521,9 +624,10 @@ vvdd vdd 0 1.8
 vpvdd pvdd 0 3.3
 vvss vss 0 0
 vin in 0 0
+vidle idle 0 0
 vmid mid 0 1.65
 rload out mid 1k
-xleg in out vdd pvdd vss half_bridge
+xleg in idle out vdd pvdd vss half_bridge
 .control
 {measures}
 .endc
@@ -535,39 +639,109 @@ xleg in out vdd pvdd vss half_bridge
     assert figures["low_gh"] > 3.29 and figures["low_gl"] > 3.29 and figures["low_out"] < 0.05
     assert figures["high_gh"] < 0.01 and figures["high_gl"] < 0.01 and figures["high_out"] > 3.25
 
+    # IDLE holds the leg low whatever IN does
+    assert figures["idle_gh"] > 3.29 and figures["idle_gl"] > 3.29 and figures["idle_out"] < 0.05
 
-# A netlist of the described half bridge, in the form xschem writes it
-def described_netlist(sizing):
-    lines = [".subckt half_bridge IN OUT VDD PVDD VSS"]
+
+def test_hbridge_operating_points(tmp_path, empty_home):
+    print("schematic: ngspice operating points of hbridge on the committed sizing, tt, logic rail up and down")
+    sizing = json.loads((REPO / "data" / "sky130" / "sizing.json").read_text())
+    folder = tmp_path / "xschem"
+    schematic.write_switch_leg(sizing, folder)
+    written = schematic.write_gate_drive(sizing, folder)
+    netlist = schematic.netlist(written["hbridge.sch"], tmp_path / "cells")
+    states = {"a": (1.8, 1.8, 0), "b": (1.8, 0, 1.8), "low": (1.0, 1.0, 0), "off": (0, 0, 0)}
+    nodes = (("outa", "outa"), ("outb", "outb"), ("idle", "xbr.idle"))
+    measures = "\n".join(
+        f"alter vvdd dc = {vdd}\nalter vina dc = {ina}\nalter vinb dc = {inb}\nop\n"
+        + "\n".join(f'echo "{state}_{node} = $&v({probe})"' for node, probe in nodes)
+        for state, (vdd, ina, inb) in states.items())
+    deck = f"""* hbridge operating points at tt
+.lib "{get_kit('sky130').model_lib}" tt
+.include "{netlist}"
+.temp 27
+vvdd vdd 0 1.8
+vpvdd pvdd 0 3.3
+vvss vss 0 0
+vina ina 0 0
+vinb inb 0 0
+vmid mid 0 1.65
+rloada outa mid 1k
+rloadb outb mid 1k
+xbr ina inb outa outb vdd pvdd vss hbridge
+.control
+{measures}
+.endc
+.end
+"""
+    names = [f"{state}_{node}" for state in states for node, _ in nodes]
+    figures = spice.run(deck, tmp_path, "hbridge_op", names)
+    print(" ".join(f"{name} = {figures[name]:.4g}" for name in names))
+    assert figures["a_idle"] < 0.05 and figures["b_idle"] < 0.05
+    assert figures["a_outa"] > 3.25 and figures["a_outb"] < 0.05
+    assert figures["b_outa"] < 0.05 and figures["b_outb"] > 3.25
+
+    # below the trip point both legs are held low
+    for state in ("low", "off"):
+        assert figures[f"{state}_idle"] > 3.25, state
+        assert figures[f"{state}_outa"] < 0.05 and figures[f"{state}_outb"] < 0.05, state
+
+
+# A netlist of the described half_bridge or hbridge, in the form xschem writes it
+def described_netlist(sizing, top="half_bridge"):
     cells = gatedrive.cells(sizing)
-    ports = {name: cell.ports for name, cell in cells.items()}
-    ports["switch_leg"] = schematic.PORTS
-    for instance in gatedrive.half_bridge_instances():
-        lines.append(f"{instance.name} {' '.join(instance.nets[port] for port in ports[instance.cell])} "
-                     f"{instance.cell}")
-    lines.append(".ends")
-    for cell, devices in described(sizing).items():
+    ports = {name: cell.ports for name, cell in cells.items()} | HBRIDGE_PORTS
+    tops = {"hbridge": gatedrive.hbridge_instances(), "half_bridge": gatedrive.half_bridge_instances()}
+    held = ["half_bridge", *HALF_BRIDGE_CELLS]
+    if top == "hbridge":
+        held = ["hbridge", "half_bridge", "rail_monitor", *HALF_BRIDGE_CELLS]
+    devices = described(sizing)
+    lines = []
+    for cell in held:
         lines.append(f".subckt {cell} {' '.join(ports[cell])}")
-        lines += [f"X{name} {' '.join(device['nets'])} {device['model']} L={device['l']} W={device['w']} "
-                  f"nf={device['nf']} m=1" for name, device in devices.items()]
+        if cell in tops:
+            lines += [f"{instance.name} {' '.join(instance.nets[port] for port in ports[instance.cell])} "
+                      f"{instance.cell}" for instance in tops[cell]]
+        elif cell == "switch_leg":
+            lines += ["XMP0 OUT GH PVDD PVDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=1008 nf=36 m=1",
+                      "XMN0 OUT GL VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.6 W=82 nf=4 m=1"]
+        else:
+            lines += [f"X{name} {' '.join(device['nets'])} {device['model']} L={device['l']} W={device['w']} "
+                      f"nf={device['nf']} m=1" for name, device in devices[cell].items()]
         lines.append(".ends")
-    lines += [".subckt switch_leg GH GL OUT PVDD VSS",
-              "XMP0 OUT GH PVDD PVDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=1008 nf=36 m=1",
-              "XMN0 OUT GL VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.6 W=82 nf=4 m=1", ".ends"]
     return "\n".join(lines) + "\n"
+
+
+def netlist_case(sizing, folder, tmp_path, monkeypatch, top, old, new, message):
+    text = described_netlist(sizing, top)
+    if old is not None:
+        assert text.count(old) == 1, old
+        text = text.replace(old, new)
+    case = tmp_path / "case.spice"
+    case.write_text(text)
+    print(f"schematic: xschem stand-in writes the described {top} with {old!r} -> {new!r}")
+    fake_xschem(tmp_path, monkeypatch, f"out.write_text(Path({str(case)!r}).read_text())")
+    if message is None:
+        assert schematic.netlist(folder / f"{top}.sch", tmp_path / "cells").is_file()
+        return
+    with pytest.raises(schematic.NetlistError, match=message):
+        schematic.netlist(folder / f"{top}.sch", tmp_path / "cells")
+    assert list((tmp_path / "cells").iterdir()) == []
 
 
 @pytest.mark.parametrize("old, new, message", [
     (None, None, None),
     (".subckt taper_high IN OUT PVDD VSS", ".subckt taper_high OUT IN PVDD VSS",
      "subckt taper_high has ports 'OUT IN PVDD VSS', not 'IN OUT PVDD VSS'"),
-    (".subckt half_bridge IN OUT VDD PVDD VSS", ".subckt half_bridge IN OUT PVDD VDD VSS",
-     "subckt half_bridge has ports 'IN OUT PVDD VDD VSS', not 'IN OUT VDD PVDD VSS'"),
+    (".subckt half_bridge IN IDLE OUT VDD PVDD VSS", ".subckt half_bridge IN OUT IDLE VDD PVDD VSS",
+     "subckt half_bridge has ports 'IN OUT IDLE VDD PVDD VSS', not 'IN IDLE OUT VDD PVDD VSS'"),
     (".subckt taper_low IN OUT PVDD VSS", ".subckt taper_lower IN OUT PVDD VSS",
      "half_bridge holds xtl of taper_low, which the netlist does not define"),
     ("xth NH GH PVDD VSS taper_high", "xth NH GH VSS taper_high", "xth has 3 nets for the 4 ports of taper_high"),
     ("xth NH GH PVDD VSS taper_high", "xth NL GH PVDD VSS taper_high",
      "xth is 'NL GH PVDD VSS taper_high', not 'NH GH PVDD VSS taper_high'"),
+    ("xls INP INN IDLE S PVDD VSS level_shifter", "xls INP INN S IDLE PVDD VSS level_shifter",
+     "xls is 'INP INN S IDLE PVDD VSS level_shifter', not 'INP INN IDLE S PVDD VSS level_shifter'"),
     ("xtl NL GL PVDD VSS taper_low", "xtl NL GL PVDD VSS taper_high", "xtl is of taper_high, not taper_low"),
     ("xsw GH GL OUT PVDD VSS switch_leg\n", "",
      "half_bridge holds xin, xls, xno, xth, xtl, not xin, xls, xno, xsw, xth, xtl"),
@@ -579,20 +753,37 @@ def described_netlist(sizing):
 ])
 def test_half_bridge_netlist_check(gate_drive_views, tmp_path, monkeypatch, empty_home, old, new, message):
     sizing, folder = gate_drive_views
-    text = described_netlist(sizing)
-    if old is not None:
-        assert old in text, old
-        text = text.replace(old, new, 1)
-    case = tmp_path / "case.spice"
-    case.write_text(text)
-    print(f"schematic: xschem stand-in writes the described netlist with {old!r} -> {new!r}")
-    fake_xschem(tmp_path, monkeypatch, f"out.write_text(Path({str(case)!r}).read_text())")
-    if message is None:
-        assert schematic.netlist(folder / "half_bridge.sch", tmp_path / "cells").is_file()
-        return
-    with pytest.raises(schematic.NetlistError, match=message):
-        schematic.netlist(folder / "half_bridge.sch", tmp_path / "cells")
-    assert list((tmp_path / "cells").iterdir()) == []
+    netlist_case(sizing, folder, tmp_path, monkeypatch, "half_bridge", old, new, message)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (None, None, None),
+    ("xa INA IDLE OUTA", "xa INB IDLE OUTA",
+     "hbridge.xa is 'INB IDLE OUTA VDD PVDD VSS half_bridge', not 'INA IDLE OUTA VDD PVDD VSS half_bridge'"),
+    ("xb INB IDLE OUTB", "xb INB IDLE OUTA",
+     "hbridge.xb is 'INB IDLE OUTA VDD PVDD VSS half_bridge', not 'INB IDLE OUTB VDD PVDD VSS half_bridge'"),
+    ("xmon VDD IDLE PVDD VSS", "xmon PVDD IDLE VDD VSS",
+     "hbridge.xmon is 'PVDD IDLE VDD VSS rail_monitor', not 'VDD IDLE PVDD VSS rail_monitor'"),
+    ("xmon VDD IDLE PVDD VSS rail_monitor\n", "", "hbridge holds xa, xb, not xa, xb, xmon"),
+    ("xb INB IDLE OUTB VDD PVDD VSS half_bridge\n", "", "hbridge holds xa, xmon, not xa, xb, xmon"),
+    ("xmon VDD IDLE PVDD VSS rail_monitor", "xmon VDD IDLE PVDD VSS rail_monitor\nxmon2 VDD IDLE PVDD VSS rail_monitor",
+     "hbridge holds xa, xb, xmon, xmon2, not xa, xb, xmon"),
+    ("xmon VDD IDLE PVDD VSS rail_monitor", "xmon VDD IDLE PVDD VSS half_bridge",
+     "hbridge.xmon has 4 nets for the 6 ports of half_bridge"),
+    (".subckt hbridge INA INB OUTA OUTB VDD PVDD VSS", ".subckt hbridge INA INB OUTB OUTA VDD PVDD VSS",
+     "subckt hbridge has ports 'INA INB OUTB OUTA VDD PVDD VSS', not 'INA INB OUTA OUTB VDD PVDD VSS'"),
+    (".subckt rail_monitor VDD IDLE PVDD VSS", ".subckt rail_monitor IDLE VDD PVDD VSS",
+     "subckt rail_monitor has ports 'IDLE VDD PVDD VSS', not 'VDD IDLE PVDD VSS'"),
+    (".subckt rail_monitor VDD IDLE PVDD VSS", ".subckt monitor VDD IDLE PVDD VSS",
+     "hbridge holds xmon of rail_monitor, which the netlist does not define"),
+    ("XMNS X VDD VSS VSS sky130_fd_pr__nfet_g5v0d10v5", "XMNS X VDD VSS VSS sky130_fd_pr__nfet_01v8",
+     r"xmon.XMNS \(sky130_fd_pr__nfet_01v8\) is on xmon.X, which PVDD reaches"),
+    ("xtl NL GL PVDD VSS taper_low", "xtl NL GH PVDD VSS taper_low",
+     "half_bridge.xtl is 'NL GH PVDD VSS taper_low', not 'NL GL PVDD VSS taper_low'"),
+])
+def test_hbridge_netlist_check(gate_drive_views, tmp_path, monkeypatch, empty_home, old, new, message):
+    sizing, folder = gate_drive_views
+    netlist_case(sizing, folder, tmp_path, monkeypatch, "hbridge", old, new, message)
 
 
 THICK_N = "sky130_fd_pr__nfet_g5v0d10v5"

@@ -294,6 +294,17 @@ def test_specification_inputs_give_the_committed_sizes(factors):
     assert sizing["budgets"]["efficiency_pct"] >= 93
 
 
+def test_specification_inputs_give_the_committed_gate_drive(factors):
+    committed = json.loads((REPO / "data" / "sky130" / "sizing.json").read_text())["gate_drive"]
+    table = fit.load_fit(REPO / "data" / "sky130" / "device_fit.csv")
+    sizing = size.size(load_design(REPO / "designs" / "sky130.toml"), table, factors, MODELS)
+    drive = json.loads(json.dumps(sizing["gate_drive"]))
+    print(f"sizing: gate drive of {', '.join(name for name in drive if name not in ('basis', 'predicted'))}")
+    assert list(drive) == list(committed)
+    for name in committed:
+        assert drive[name] == committed[name], name
+
+
 def test_heavier_load_widens_the_switches(tmp_path, table, factors):
     design = design_with(tmp_path, power_mw=200, load_ohm=16)
     sizing = size.size(design, table, factors, MODELS)
