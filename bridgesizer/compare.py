@@ -5,6 +5,7 @@ import io
 import json
 import math
 import os
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -15,8 +16,8 @@ from bridgesizer.errors import BridgeError, DesignError, KitError
 from bridgesizer.kits import get_kit
 
 MISS_PCT = 20.0
-COLUMNS = ("corner", "prediction", "basis", "figure", "predicted", "simulated", "difference_pct", "limit",
-           "margin", "unit", "netlist", "mark")
+COLUMNS = ("corner", "prediction", "basis", "figure", "predicted", "simulated", "difference", "difference_pct",
+           "tolerance", "limit", "margin", "unit", "netlist", "mark")
 
 # The extracted rows: the sizing's device prediction plus the drawn wiring of one side or the path
 DRAWN = {
@@ -68,6 +69,28 @@ GATE_DRIVE = {
 # Limits shown beside a per-edge figure: those of the row over every edge
 SHOWN_LIMITS = {"dead_rise_ns": "dead.dead_time_ns", "dead_fall_ns": "dead.dead_time_ns"}
 AT = "@"
+
+# Whole-block rows. Each holds its figure to a fixed tolerance in the figure's own unit,
+# because a relative one means little for a 0 mV prediction or a window some 0.3 V wide.
+MONITOR_BENCH = "monitor"
+MONITOR_POINTS = {"trip_v": "monitor_trip_v", "release_v": "monitor_release_v",
+                  "shifter_lowest_v": "shifter_lowest_v"}
+MONITOR_TOLERANCE_V = 0.05
+SEQUENCE_BENCH = "sequence"
+SEQUENCE_FIGURE = "out_diff_mv"
+SEQUENCE_CASES = ("a", "b", "c", "d")
+SEQUENCE_TOLERANCE_MV = 50.0
+BRIDGE_DUTY_BENCH = "bridge_duty"
+BRIDGE_DUTY_AT = ("ss_hot", "0.1")
+BRIDGE_DUTY_TOLERANCE_PCT = 0.05
+AREA_FIGURE = "hbridge.area_um2"
+AREA_CELLS = {"half_bridge": 2, "rail_monitor": 1}
+BASIS.update({
+    "rail_monitor": "monitor sizing",
+    SEQUENCE_FIGURE: "both low sides on",
+    BRIDGE_DUTY_BENCH: "half_bridge duty run",
+    AREA_FIGURE: "drawn boxes of 2 half_bridge and rail_monitor",
+})
 
 
 def held_against(prediction):
@@ -126,24 +149,50 @@ def report_netlist(report_path):
 
 @dataclass(frozen=True)
 class Row:
+    """One prediction against one figure. A missing value is None; a row with an absolute
+    tolerance (in its own unit) is held to it in place of MISS_PCT."""
+
     corner: str
     prediction: str
     figure: str
-    predicted: float
-    simulated: float
+    predicted: float | None
+    simulated: float | None
     unit: str
     low: float | None
     high: float | None
     netlist: str = ""
     basis: str = ""
+    tolerance: float | None = None
+
+    @property
+    def missing(self):
+        return self.predicted is None or self.simulated is None
+
+    @property
+    def difference(self):
+        return None if self.missing else self.predicted - self.simulated
 
     @property
     def difference_pct(self):
+        if self.missing or self.simulated == 0:
+            return None
         return (self.predicted - self.simulated) / abs(self.simulated) * 100
 
     @property
     def miss(self):
-        return abs(self.difference_pct) > MISS_PCT
+        if self.missing:
+            return False
+        if self.tolerance is not None:
+            return abs(self.difference) > self.tolerance
+        return self.difference_pct is None or abs(self.difference_pct) > MISS_PCT
+
+    @property
+    def mark(self):
+        return "MISSING" if self.missing else "MISS" if self.miss else ""
+
+    @property
+    def tolerance_text(self):
+        return f"{MISS_PCT:g}%" if self.tolerance is None else f"{self.tolerance:g} {self.unit}"
 
     @property
     def limit(self):
@@ -157,6 +206,8 @@ class Row:
 
     @property
     def margin(self):
+        if self.simulated is None:
+            return None
         margins = []
         if self.high is not None:
             margins.append(self.high - self.simulated)
@@ -339,7 +390,188 @@ def simulated(report_path, bench, corner, names):
     return spice.parse(output, expect=names, deck=folder / "run.sp", log=log)
 
 
-def compare(design_path, report_path=None, sizing_path=None, wiring_path=None):
+# Whole-block rows
+
+def read_corners(path):
+    """Name and process of every corner of a limits file."""
+    corners = read_toml(path, "limits file").get("corner")
+    if not isinstance(corners, list) or not corners:
+        raise DesignError(f"limits file {path} has no [[corner]]")
+    found = []
+    for corner in corners:
+        if not isinstance(corner, dict) or not all(isinstance(corner.get(key), str) for key in ("name", "process")):
+            raise DesignError(f"limits file {path}: a [[corner]] lacks its name or process")
+        found.append((corner["name"], corner["process"]))
+    return found
+
+
+def read_row(path, figure):
+    """The row of a figure in a limits file, stretch rows included, as (min, max, unit); open if none."""
+    for row in read_toml(path, "limits file").get("spec", []):
+        if isinstance(row, dict) and row.get("figure") == figure and not row.get("samples"):
+            return row.get("min"), row.get("max"), row.get("unit", "")
+    return None, None, ""
+
+
+def printed(report_path, bench, folders, names):
+    """The figures of the first run folder of a bench that exists, with None for a missing figure,
+    or None if no folder holds a run. A figure that is printed garbled fails."""
+    for folder in folders:
+        if not (Path(report_path).parent / "spec" / bench / folder / "run.log").is_file():
+            continue
+        try:
+            found = simulated(report_path, bench, folder, names)
+        except BridgeError as error:
+            if "missing from the output" not in str(error):
+                raise
+            found = simulated(report_path, bench, folder, ())
+        return {name: found.get(name.lower()) for name in names}
+    return None
+
+
+def single(values, figure, where):
+    if values is None or not isinstance(values, list):
+        return values
+    raise ReportError(f"{figure} at {where} is printed {len(values)} times, not once")
+
+
+def monitor_predictions(sizing, sizing_path):
+    """The monitor's predicted points by process and temperature end, from gate_drive.predicted.rail_monitor."""
+    try:
+        table = sizing["gate_drive"]["predicted"]["rail_monitor"]
+        ends = {}
+        for key, points in table.items():
+            process, temp = key.rsplit("_", 1)
+            if not temp.endswith("c"):
+                raise ValueError(key)
+            ends[process, float(temp[:-1])] = {name: points[name] for name in MONITOR_POINTS}
+    except (KeyError, TypeError, AttributeError, ValueError) as error:
+        raise DesignError(f"sizing {sizing_path}: gate_drive.predicted.rail_monitor lacks or garbles "
+                          f"{error}") from None
+    for (process, temp), points in ends.items():
+        for name, value in points.items():
+            if not _number(value):
+                raise DesignError(f"sizing {sizing_path}: rail_monitor prediction {name} at {process} {temp:g} C "
+                                  f"is not a number: {value!r}")
+    if not ends:
+        raise DesignError(f"sizing {sizing_path}: gate_drive.predicted.rail_monitor holds no temperature end")
+    return ends
+
+
+def monitor_rows(report_path, sizing, sizing_path, corners, netlist):
+    """Trip, release and the shifter's lowest rail at each corner and temperature end."""
+    ends = monitor_predictions(sizing, sizing_path)
+    rows = []
+    for corner, process in corners:
+        temps = sorted(temp for end_process, temp in ends if end_process == process)
+        if not temps:
+            raise DesignError(f"sizing {sizing_path}: gate_drive.predicted.rail_monitor has no end of process "
+                              f"{process} (corner {corner})")
+        for temp in temps:
+            where = f"{corner} temp={temp:g}"
+            figures = printed(report_path, MONITOR_BENCH, [f"{corner}_temp_{temp:g}", f"{corner}_temp_{temp!r}"],
+                              list(MONITOR_POINTS.values())) or {}
+            for key, figure in MONITOR_POINTS.items():
+                value = single(figures.get(figure), f"{MONITOR_BENCH}.{figure}", where)
+                rows.append(Row(where, f"rail_monitor.{key}", f"{MONITOR_BENCH}.{figure}",
+                                float(ends[process, temp][key]), value, "V", None, None, netlist,
+                                BASIS["rail_monitor"], MONITOR_TOLERANCE_V))
+    return rows
+
+
+def sequence_rows(report_path, report, limits_path, limits, corners, netlist):
+    """DC across the load in each case of the sequence bench, predicted 0 mV with both low sides on."""
+    limit = limits.get(f"{SEQUENCE_BENCH}.{SEQUENCE_FIGURE}", {})
+    rows = []
+    for corner, _ in corners:
+        figures = printed(report_path, SEQUENCE_BENCH, [corner], [SEQUENCE_FIGURE]) or {}
+        values = figures.get(SEQUENCE_FIGURE)
+        if values is not None:
+            values = values if isinstance(values, list) else [values]
+            if len(values) != len(SEQUENCE_CASES):
+                raise ReportError(f"report {report_path}: {SEQUENCE_BENCH} at {corner} printed {len(values)} "
+                                  f"values of {SEQUENCE_FIGURE}, not one for each of the cases "
+                                  f"{', '.join(SEQUENCE_CASES)}")
+            if limit:
+                judged, _ = _judged(report_path, report, limit["row"], corner)
+                if not math.isclose(judged, max(values), rel_tol=1e-4, abs_tol=1e-9):
+                    raise ReportError(f"report {report_path}: spec row {limit['row']} at {corner} is {judged:g}, "
+                                      f"but the run log's worst {SEQUENCE_BENCH}.{SEQUENCE_FIGURE} is "
+                                      f"{max(values):g}")
+        for index, case in enumerate(SEQUENCE_CASES):
+            rows.append(Row(corner, f"{SEQUENCE_FIGURE}{AT}{case}", f"{SEQUENCE_BENCH}.{SEQUENCE_FIGURE}", 0.0,
+                            None if values is None else values[index], limit.get("unit") or "mV",
+                            limit.get("min"), limit.get("max"), netlist, BASIS[SEQUENCE_FIGURE],
+                            SEQUENCE_TOLERANCE_MV))
+    return rows
+
+
+def bridge_duty_row(report_path, limits, corners, netlist):
+    """The whole block's worse leg against the half_bridge duty run at the same corner and duty."""
+    corner, duty = BRIDGE_DUTY_AT
+    if corner not in [name for name, _ in corners]:
+        return []
+    folder = run_folder(corner, duty)
+    figure = "duty_error_pct"
+    alone = printed(report_path, "duty", [folder], [figure]) or {}
+    whole = printed(report_path, BRIDGE_DUTY_BENCH, [folder], [figure]) or {}
+    values = [None if found.get(figure) is None else worst(found[figure]) for found in (alone, whole)]
+    limit = limits.get(f"duty.{figure}", {})
+    return [Row(f"{corner} duty={duty}", BRIDGE_DUTY_BENCH, f"{BRIDGE_DUTY_BENCH}.{figure}", values[0], values[1],
+                limit.get("unit") or "%", limit.get("min"), limit.get("max"), netlist, BASIS[BRIDGE_DUTY_BENCH],
+                BRIDGE_DUTY_TOLERANCE_PCT)]
+
+
+def drawn_area(gds_dir):
+    """The sum of the drawn bounding boxes of the block's subcells, in um2, or None if a layout is missing."""
+    import klayout.db
+
+    total = 0.0
+    for cell, count in AREA_CELLS.items():
+        path = Path(gds_dir) / f"{cell}.gds"
+        if not path.is_file():
+            print(f"compare: no layout {path}, so the area has no prediction")
+            return None
+        layout = klayout.db.Layout()
+        try:
+            layout.read(str(path))
+        except RuntimeError as error:
+            raise DesignError(f"layout {path} cannot be read: {error}") from None
+        top = layout.cell(cell)
+        if top is None:
+            raise DesignError(f"layout {path} holds no cell {cell}")
+        box = top.dbbox()
+        if box.empty():
+            raise DesignError(f"layout {path}: cell {cell} is empty")
+        total += count * box.width() * box.height()
+    return total
+
+
+def area_row(report, limits_path, gds_dir, netlist):
+    figures = report.get("figures") if isinstance(report.get("figures"), dict) else {}
+    value = figures.get(AREA_FIGURE)
+    if value is not None and not _number(value):
+        raise ReportError(f"report figure {AREA_FIGURE} is not a number: {value!r}")
+    low, high, unit = read_row(limits_path, AREA_FIGURE)
+    return [Row("layout", "area_um2", AREA_FIGURE, drawn_area(gds_dir), value, unit or "um2", low, high, netlist,
+                BASIS[AREA_FIGURE])]
+
+
+def block_rows(report_path, report, sizing, sizing_path, limits_path, limits, gds_dir, netlist):
+    """The rail monitor, sequence, whole-block duty and area rows."""
+    corners = read_corners(limits_path)
+    rows = monitor_rows(report_path, sizing, sizing_path, corners, netlist)
+    rows += sequence_rows(report_path, report, limits_path, limits, corners, netlist)
+    rows += bridge_duty_row(report_path, limits, corners, netlist)
+    elsewhere = {}
+    if netlist == "layout":
+        rows += area_row(report, limits_path, gds_dir, netlist)
+    else:
+        elsewhere["area_um2"] = "layout"
+    return rows, elsewhere
+
+
+def compare(design_path, report_path=None, sizing_path=None, wiring_path=None, gds_dir=None):
     """The rows of the table, corner by corner, and the predictions of other netlists."""
     kit, limits_path = read_design(design_path)
     report_path = Path(report_path) if report_path else Path("build/signoff") / f"hbridge_{kit}" / "report.json"
@@ -355,10 +587,12 @@ def compare(design_path, report_path=None, sizing_path=None, wiring_path=None):
           f"{wiring['low']:.4f}, path {wiring['path']:.4f} ohm")
     predicted = drawn_predictions(predicted, wiring, sizing_path)
     sizing = read_json(sizing_path, "sizing")
-    if isinstance(sizing, dict) and "gate_drive" in sizing:
+    block = isinstance(sizing, dict) and "gate_drive" in sizing
+    if block:
         predicted.update(gate_drive_predictions(sizing, sizing_path))
     else:
-        print(f"compare: sizing {sizing_path} has no gate_drive section, so the table holds no gate-drive rows")
+        print(f"compare: sizing {sizing_path} has no gate_drive section, so the table holds no gate-drive or "
+              "whole-block rows")
     report = read_report(report_path)
 
     bench_of = {name: bench for bench, names in FIGURES.items() for name in names}
@@ -417,6 +651,12 @@ def compare(design_path, report_path=None, sizing_path=None, wiring_path=None):
     order = list(predicted)
     rows.sort(key=lambda row: (row.low is None and row.high is None, order.index(row.prediction),
                                corners.index(row.corner)))
+    if block:
+        gds_dir = Path(gds_dir) if gds_dir else Path("build") / kit / "gds"
+        extra, other = block_rows(report_path, report, sizing, sizing_path, limits_path, limits, gds_dir,
+                                  netlist_name)
+        rows += extra
+        elsewhere.update(other)
     return rows, elsewhere
 
 
@@ -425,20 +665,22 @@ def _unit(name):
 
 
 def _cells(row):
-    margin = row.margin
+    margin, difference, percent = row.margin, row.difference, row.difference_pct
     return {
         "corner": row.corner,
         "prediction": row.prediction,
         "basis": row.basis,
         "figure": row.figure,
-        "predicted": f"{row.predicted:.4g}",
-        "simulated": f"{row.simulated:.6g}",
-        "difference_pct": f"{row.difference_pct:+.1f}",
+        "predicted": "missing" if row.predicted is None else f"{row.predicted:.4g}",
+        "simulated": "missing" if row.simulated is None else f"{row.simulated:.6g}",
+        "difference": "" if difference is None else f"{difference:+.4g}",
+        "difference_pct": "" if percent is None or row.tolerance is not None else f"{percent:+.1f}",
+        "tolerance": row.tolerance_text,
         "limit": row.limit,
         "margin": "" if margin is None else f"{margin:+.4g}",
         "unit": row.unit,
         "netlist": row.netlist,
-        "mark": "MISS" if row.miss else "",
+        "mark": row.mark,
     }
 
 
@@ -453,8 +695,10 @@ def format_table(rows):
 
 def _markdown(rows, command):
     lines = [f"Made by `{command}`. A row is marked MISS where the prediction lies more than "
-             f"{MISS_PCT:g}% from the simulation. The basis says what the prediction adds to the devices: "
-             "the wiring drawn in the layout, the kit's wiring allowance, or nothing (device fit).", "",
+             f"{MISS_PCT:g}% from the simulation, or further than the fixed tolerance that the row gives in "
+             "its own unit, and MISSING where the report or the layout lacks its figure. The basis says what "
+             "the prediction rests on: the wiring drawn in the layout, the kit's wiring allowance, the devices "
+             "alone (device fit), or the sizing, run or drawing named.", "",
              "| " + " | ".join(COLUMNS) + " |", "|" + "---|" * len(COLUMNS)]
     for row in rows:
         cell = _cells(row)
@@ -479,13 +723,20 @@ def write_table(rows, out_dir, command="bridgesizer compare"):
 def main(args):
     kit, _ = read_design(args.design)
     wiring_path = getattr(args, "wiring", None)
-    rows, elsewhere = compare(args.design, args.report, getattr(args, "sizing", None), wiring_path)
+    rows, elsewhere = compare(args.design, args.report, getattr(args, "sizing", None), wiring_path,
+                              getattr(args, "gds", None))
     print(format_table(rows))
     for name, netlist in elsewhere.items():
         print(f"compare: {name} predicts the {netlist} netlist, which this report does not hold")
     misses = sum(row.miss for row in rows)
+    missing = [row for row in rows if row.missing]
     command = f"bridgesizer compare {args.design}" + (f" --report {args.report}" if args.report else "")
     paths = write_table(rows, Path(getattr(args, "out", None) or "build") / kit / "compare", command)
-    print(f"compare: {len(rows)} rows, {misses} marked MISS (over {MISS_PCT:g}% from the simulation)")
+    print(f"compare: {len(rows)} rows, {misses} marked MISS (over {MISS_PCT:g}% from the simulation, or past "
+          "the row's own tolerance)")
     print(f"compare: table in {paths[0]} and {paths[1]}")
+    if missing:
+        print(f"compare: {len(missing)} rows lack a figure and are marked MISSING: "
+              + ", ".join(sorted({f"{row.figure} at {row.corner}" for row in missing})), file=sys.stderr)
+        return 1
     return 0

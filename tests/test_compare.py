@@ -224,10 +224,10 @@ def test_verb_prints_a_miss_and_succeeds(tmp_path, monkeypatch, capsys):
     print(out)
     assert "1 marked MISS" in out
     csv = (tmp_path / "build" / "sky130" / "compare" / "predicted_vs_simulated.csv").read_text()
-    assert csv.splitlines()[0] == ("corner,prediction,basis,figure,predicted,simulated,difference_pct,limit,"
-                                   "margin,unit,netlist,mark")
-    assert ("tt,path_res_extracted_ohm,drawn wiring,ron.path_res_ohm,0.98,0.784,+25.0,<= 1.5,+0.716,ohm,layout,"
-            "MISS") in csv
+    assert csv.splitlines()[0] == ("corner,prediction,basis,figure,predicted,simulated,difference,difference_pct,"
+                                   "tolerance,limit,margin,unit,netlist,mark")
+    assert ("tt,path_res_extracted_ohm,drawn wiring,ron.path_res_ohm,0.98,0.784,+0.196,+25.0,20%,<= 1.5,+0.716,"
+            "ohm,layout,MISS") in csv
     assert csv.count("MISS") == 1
     markdown = (tmp_path / "build" / "sky130" / "compare" / "predicted_vs_simulated.md").read_text()
     assert markdown.startswith("Made by `bridgesizer compare designs/sky130.toml`")
@@ -456,3 +456,363 @@ def test_gate_drive_predictions_keep_each_edge_apart():
 def test_garbled_gate_drive_predictions_fail(section):
     with pytest.raises(DesignError):
         compare.gate_drive_predictions({"gate_drive": section}, "sizing.json")
+
+
+# Whole-block rows
+
+CORNERS = [("tt", "tt"), ("ss_hot", "ss"), ("ff_cold", "ff")]
+LIMITS = REPO / "signoff" / "hbridge_sky130.limits.toml"
+MONITOR = {f"{process}_{temp}c": {"trip_v": 1.2, "release_v": 1.33, "shifter_lowest_v": 1.05, "static_ua": 0.05}
+           for process in ("tt", "ss", "ff") for temp in (-40, 125)}
+SIMULATED_MONITOR = {"monitor_trip_v": 1.21, "monitor_release_v": 1.29, "shifter_lowest_v": 1.06}
+SEQUENCE = [3.0, 12.0, 0.4, 1.5]
+
+
+def write_run(folder, bench, where, lines, post=()):
+    """One run folder of a bench: its run log and, if given, its post script's log."""
+    run = folder / "spec" / bench / where
+    run.mkdir(parents=True, exist_ok=True)
+    (run / "run.log").write_text("Circuit: * run\nNote: Simulation executed from .control section\n"
+                                 + "".join(f"{line}\n" for line in lines))
+    if post:
+        (run / "post.log").write_text("".join(f"{line}\n" for line in post))
+    return run
+
+
+def block_report(folder, monitor=None, sequence=None, values=None, duty=(0.21,), bridge=(0.2, 0.23), area=None,
+                 temp_text="{temp}"):
+    """A report folder with the whole-block runs: monitor at both ends of each corner (monitor holds
+    the figures of some (corner, temp), False for no run), sequence, the duty run and the whole
+    block's at ss_hot duty 0.1."""
+    folder.mkdir(parents=True, exist_ok=True)
+    report = json.loads((CASES / "compare_report.json").read_text())
+    if area is not None:
+        report["figures"][compare.AREA_FIGURE] = area
+    (folder / "report.json").write_text(json.dumps(report))
+    monitor = monitor or {}
+    sequence = {corner: SEQUENCE for corner, _ in CORNERS} if sequence is None else sequence
+    for corner, _ in CORNERS:
+        for temp in (-40, 125):
+            if monitor.get((corner, temp)) is False:
+                continue
+            figures = monitor.get((corner, temp), SIMULATED_MONITOR)
+            write_run(folder, "monitor", f"{corner}_temp_{temp_text.format(temp=temp)}", [],
+                      [f"{name} = {value}" for name, value in figures.items()])
+        if sequence.get(corner) is not None:
+            write_run(folder, "sequence", corner, [], [f"out_diff_mv = {value}" for value in sequence[corner]])
+    if duty is not None:
+        write_run(folder, "duty", "ss_hot_duty_0.1", [f"duty_error_pct = {value}" for value in duty])
+    if bridge is not None:
+        write_run(folder, "bridge_duty", "ss_hot_duty_0.1", [f"duty_error_pct = {value}" for value in bridge])
+    if values is None:
+        values = {corner: max(figures) for corner, figures in sequence.items() if figures}
+    lines = ["row,where,value,unit,netlist"] + [f"logic_rail_absent,{corner},{value:g},mV,layout"
+                                                for corner, value in values.items()]
+    (folder / "spec").mkdir(exist_ok=True)
+    (folder / "spec" / "values.csv").write_text("\n".join(lines) + "\n")
+    return folder / "report.json"
+
+
+def by_key(rows):
+    return {(row.corner, row.prediction): row for row in rows}
+
+
+def monitor_sizing(table=None):
+    return {"gate_drive": {"predicted": {"rail_monitor": MONITOR if table is None else table}}}
+
+
+def test_monitor_rows_at_every_corner_and_end(tmp_path):
+    print("compare: the monitor's three points at three corners and two temperature ends")
+    report = block_report(tmp_path)
+    rows = compare.monitor_rows(report, monitor_sizing(), "sizing.json", CORNERS, "layout")
+    print(compare.format_table(rows))
+    assert len(rows) == 18
+    row = by_key(rows)[("ss_hot temp=-40", "rail_monitor.release_v")]
+    assert (row.predicted, row.simulated, row.figure, row.unit) == (1.33, 1.29, "monitor.monitor_release_v", "V")
+    assert row.difference == pytest.approx(0.04)
+    assert row.tolerance == compare.MONITOR_TOLERANCE_V and not row.miss
+    assert {row.corner for row in rows} == {f"{corner} temp={temp}" for corner, _ in CORNERS for temp in (-40, 125)}
+
+
+def test_monitor_runs_named_with_a_decimal_temperature_are_read(tmp_path):
+    report = block_report(tmp_path, temp_text="{temp:.1f}")
+    rows = compare.monitor_rows(report, monitor_sizing(), "sizing.json", CORNERS, "schematic")
+    assert not any(row.missing for row in rows)
+
+
+@pytest.mark.parametrize("simulated, miss", [(1.2501, True), (1.2499, False), (1.1499, True), (1.1501, False)])
+def test_monitor_point_just_past_its_tolerance(tmp_path, simulated, miss):
+    print(f"compare: trip predicted 1.2 V, simulated {simulated} V, MISS expected: {miss}")
+    report = block_report(tmp_path, monitor={("ff_cold", 125): dict(SIMULATED_MONITOR, monitor_trip_v=simulated)})
+    rows = by_key(compare.monitor_rows(report, monitor_sizing(), "sizing.json", CORNERS, "layout"))
+    row = rows[("ff_cold temp=125", "rail_monitor.trip_v")]
+    assert row.miss is miss
+    assert row.mark == ("MISS" if miss else "")
+    assert sum(row.miss for row in rows.values()) == int(miss)
+
+
+def test_monitor_figure_missing_prints_as_missing(tmp_path):
+    print("compare: a monitor run without its release, and a corner end without a run")
+    figures = {name: value for name, value in SIMULATED_MONITOR.items() if name != "monitor_release_v"}
+    report = block_report(tmp_path, monitor={("tt", -40): figures, ("ss_hot", 125): False})
+    rows = compare.monitor_rows(report, monitor_sizing(), "sizing.json", CORNERS, "layout")
+    missing = {(row.corner, row.prediction) for row in rows if row.missing}
+    assert missing == {("tt temp=-40", "rail_monitor.release_v"), ("ss_hot temp=125", "rail_monitor.trip_v"),
+                       ("ss_hot temp=125", "rail_monitor.release_v"),
+                       ("ss_hot temp=125", "rail_monitor.shifter_lowest_v")}
+    table = compare.format_table(rows)
+    print(table)
+    line = [text for text in table.splitlines() if text.split()[:3] == ["tt", "temp=-40", "rail_monitor.release_v"]]
+    assert "missing" in line[0] and line[0].endswith("MISSING")
+    assert not any(row.miss for row in rows)
+
+
+def test_monitor_figure_garbled_or_printed_twice_fails(tmp_path):
+    report = block_report(tmp_path, monitor={("tt", 125): dict(SIMULATED_MONITOR, monitor_trip_v="1.2x")})
+    with pytest.raises(SimulationError, match="monitor_trip_v printed as '1.2x'"):
+        compare.monitor_rows(report, monitor_sizing(), "sizing.json", CORNERS, "layout")
+    run = tmp_path / "twice" / "spec" / "monitor"
+    report = block_report(tmp_path / "twice")
+    with open(run / "tt_temp_125" / "post.log", "a") as log:
+        log.write("monitor_trip_v = 1.3\n")
+    with pytest.raises(compare.ReportError, match="monitor.monitor_trip_v at tt temp=125 is printed 2 times"):
+        compare.monitor_rows(report, monitor_sizing(), "sizing.json", CORNERS, "layout")
+
+
+@pytest.mark.parametrize("table, message", [
+    ({}, "holds no temperature end"),
+    ({"tt-40": MONITOR["tt_-40c"]}, "lacks or garbles"),
+    ({"tt_-40": MONITOR["tt_-40c"]}, "lacks or garbles"),
+    ({"tt_-40c": {"trip_v": 1.2, "release_v": 1.3}}, "lacks or garbles 'shifter_lowest_v'"),
+    ({"tt_-40c": dict(MONITOR["tt_-40c"], trip_v="high")}, "trip_v at tt -40 C is not a number"),
+    ({"tt_-40c": MONITOR["tt_-40c"]}, "has no end of process ss"),
+])
+def test_garbled_monitor_predictions_fail(tmp_path, table, message):
+    report = block_report(tmp_path)
+    with pytest.raises(DesignError, match=message):
+        compare.monitor_rows(report, monitor_sizing(table), "sizing.json", CORNERS, "layout")
+    with pytest.raises(DesignError, match="rail_monitor lacks or garbles"):
+        compare.monitor_rows(report, {"gate_drive": {"predicted": {}}}, "sizing.json", CORNERS, "layout")
+
+
+def test_sequence_rows_of_every_case(tmp_path):
+    print("compare: four sequence cases at three corners, predicted 0 mV")
+    report = block_report(tmp_path)
+    limits = compare.read_limits(LIMITS)
+    rows = compare.sequence_rows(report, json.loads(report.read_text()), LIMITS, limits, CORNERS, "layout")
+    print(compare.format_table(rows))
+    assert len(rows) == 12
+    row = by_key(rows)[("ss_hot", "out_diff_mv@b")]
+    assert (row.predicted, row.simulated, row.limit, row.unit) == (0.0, 12.0, "<= 50", "mV")
+    assert row.tolerance_text == "50 mV" and compare._cells(row)["difference_pct"] == ""
+    assert not any(row.miss for row in rows)
+
+
+@pytest.mark.parametrize("value, miss", [(50.1, True), (49.9, False), (-50.1, True), (-49.9, False)])
+def test_sequence_case_just_past_its_tolerance(tmp_path, value, miss):
+    print(f"compare: case c at {value} mV, MISS expected: {miss}")
+    sequence = {corner: SEQUENCE for corner, _ in CORNERS}
+    sequence["tt"] = [3.0, 12.0, value, 1.5]
+    report = block_report(tmp_path, sequence=sequence)
+    rows = by_key(compare.sequence_rows(report, json.loads(report.read_text()), LIMITS, compare.read_limits(LIMITS),
+                                        CORNERS, "layout"))
+    assert rows[("tt", "out_diff_mv@c")].simulated == value
+    assert rows[("tt", "out_diff_mv@c")].miss is miss
+    assert sum(row.miss for row in rows.values()) == int(miss)
+
+
+@pytest.mark.parametrize("order", [[30.0, 10.0, 0.1, 2.0], [2.0, 0.1, 10.0, 30.0]])
+def test_sequence_worst_case_is_held_to_the_judged_value(tmp_path, order):
+    print(f"compare: sequence cases printed as {order}")
+    sequence = {corner: SEQUENCE for corner, _ in CORNERS}
+    sequence["ff_cold"] = order
+    report = block_report(tmp_path, sequence=sequence)
+    rows = compare.sequence_rows(report, json.loads(report.read_text()), LIMITS, compare.read_limits(LIMITS),
+                                 CORNERS, "layout")
+    assert [row.simulated for row in rows if row.corner == "ff_cold"] == order
+    values = {corner: max(figures) for corner, figures in sequence.items()}
+    values["ff_cold"] = min(order)
+    report = block_report(tmp_path / "judged", sequence=sequence, values=values)
+    with pytest.raises(compare.ReportError, match="logic_rail_absent at ff_cold is 0.1, but the run log's worst"):
+        compare.sequence_rows(report, json.loads(report.read_text()), LIMITS, compare.read_limits(LIMITS),
+                              CORNERS, "layout")
+
+
+def test_sequence_without_a_run_prints_as_missing(tmp_path):
+    sequence = {corner: SEQUENCE for corner, _ in CORNERS}
+    sequence["ss_hot"] = None
+    report = block_report(tmp_path, sequence=sequence)
+    rows = compare.sequence_rows(report, json.loads(report.read_text()), LIMITS, compare.read_limits(LIMITS),
+                                 CORNERS, "layout")
+    assert [row.corner for row in rows if row.missing] == ["ss_hot"] * 4
+    assert all(row.mark == "MISSING" for row in rows if row.missing)
+
+
+def test_sequence_with_a_case_short_fails(tmp_path):
+    sequence = {corner: SEQUENCE for corner, _ in CORNERS}
+    sequence["tt"] = [3.0, 12.0, 0.4]
+    report = block_report(tmp_path, sequence=sequence)
+    with pytest.raises(compare.ReportError, match="printed 3 values of out_diff_mv, not one for each"):
+        compare.sequence_rows(report, json.loads(report.read_text()), LIMITS, compare.read_limits(LIMITS),
+                              CORNERS, "layout")
+
+
+@pytest.mark.parametrize("bridge, miss", [((0.2601, 0.2), True), ((0.2, 0.2601), True), ((0.2599, 0.2), False),
+                                          ((0.2, 0.2599), False), ((0.1599, 0.1), True), ((0.1601, 0.1), False)])
+def test_bridge_duty_just_past_its_tolerance(tmp_path, bridge, miss):
+    print(f"compare: half_bridge 0.21%, whole block's legs {bridge}, MISS expected: {miss}")
+    report = block_report(tmp_path, duty=(0.21,), bridge=bridge)
+    rows = compare.bridge_duty_row(report, compare.read_limits(LIMITS), CORNERS, "layout")
+    assert len(rows) == 1
+    row = rows[0]
+    print(compare.format_table(rows))
+    assert (row.corner, row.predicted, row.simulated) == ("ss_hot duty=0.1", 0.21, max(bridge))
+    assert row.miss is miss
+    assert row.limit == "<= 0.5"
+
+
+@pytest.mark.parametrize("duty, bridge", [(None, (0.2, 0.23)), ((0.21,), None)])
+def test_bridge_duty_without_a_run_prints_as_missing(tmp_path, duty, bridge):
+    report = block_report(tmp_path, duty=duty, bridge=bridge)
+    row = compare.bridge_duty_row(report, compare.read_limits(LIMITS), CORNERS, "layout")[0]
+    assert row.missing and not row.miss and row.mark == "MISSING"
+    assert "missing" in compare.format_table([row])
+
+
+def test_bridge_duty_needs_its_corner(tmp_path):
+    report = block_report(tmp_path)
+    assert compare.bridge_duty_row(report, compare.read_limits(LIMITS), [("tt", "tt")], "layout") == []
+
+
+def write_gds(folder, sizes):
+    import klayout.db
+
+    folder.mkdir(parents=True, exist_ok=True)
+    for cell, (width, height) in sizes.items():
+        layout = klayout.db.Layout()
+        layout.dbu = 0.001
+        top = layout.create_cell(cell)
+        top.shapes(layout.layer(68, 20)).insert(klayout.db.DBox(-5, 0, width - 5, height))
+        layout.write(str(folder / f"{cell}.gds"))
+    return folder
+
+
+GDS_SIZES = {"half_bridge": (100.0, 200.0), "rail_monitor": (30.0, 40.0)}
+
+
+@pytest.mark.parametrize("factor, miss", [(1.201, True), (1.199, False), (0.799, True), (0.801, False)])
+def test_area_just_past_twenty_percent(tmp_path, factor, miss):
+    predicted = 2 * 100 * 200 + 30 * 40
+    print(f"compare: area predicted {predicted} um2, simulated {predicted / factor:.1f}, MISS expected: {miss}")
+    report = block_report(tmp_path / "signoff", area=predicted / factor)
+    gds = write_gds(tmp_path / "gds", GDS_SIZES)
+    row = compare.area_row(json.loads(report.read_text()), LIMITS, gds, "layout")[0]
+    print(compare.format_table([row]))
+    assert row.predicted == pytest.approx(predicted)
+    assert row.miss is miss
+    assert (row.limit, row.unit, row.basis) == ("<= 200000", "um2", "drawn boxes of 2 half_bridge and rail_monitor")
+
+
+def test_area_missing_prints_as_missing(tmp_path):
+    report = json.loads(block_report(tmp_path / "signoff").read_text())
+    row = compare.area_row(report, LIMITS, write_gds(tmp_path / "gds", GDS_SIZES), "layout")[0]
+    assert row.simulated is None and row.mark == "MISSING"
+    report["figures"][compare.AREA_FIGURE] = 41200.0
+    row = compare.area_row(report, LIMITS, tmp_path / "nogds", "layout")[0]
+    assert row.predicted is None and row.mark == "MISSING"
+
+
+def test_area_of_a_garbled_layout_fails(tmp_path):
+    report = json.loads(block_report(tmp_path / "signoff", area=41200.0).read_text())
+    gds = write_gds(tmp_path / "gds", {"half_bridge": (100.0, 200.0), "other": (30.0, 40.0)})
+    (gds / "other.gds").rename(gds / "rail_monitor.gds")
+    with pytest.raises(DesignError, match="holds no cell rail_monitor"):
+        compare.area_row(report, LIMITS, gds, "layout")
+    (gds / "rail_monitor.gds").write_text("not a layout")
+    with pytest.raises(DesignError, match="cannot be read"):
+        compare.area_row(report, LIMITS, gds, "layout")
+    report["figures"][compare.AREA_FIGURE] = "large"
+    with pytest.raises(compare.ReportError, match="hbridge.area_um2 is not a number"):
+        compare.area_row(report, LIMITS, write_gds(tmp_path / "gds2", GDS_SIZES), "layout")
+
+
+def test_row_with_a_fixed_tolerance():
+    row = compare.Row("tt", "out_diff_mv@a", "sequence.out_diff_mv", 0.0, 0.0, "mV", None, 50.0, "layout", "",
+                      50.0)
+    assert row.difference == 0 and row.difference_pct is None and not row.miss
+    cells = compare._cells(row)
+    assert (cells["difference"], cells["difference_pct"], cells["tolerance"]) == ("+0", "", "50 mV")
+    row = compare.Row("tt", "x", "b.x", 1.0, 0.0, "V", None, None)
+    assert row.miss, "a relative difference from a zero simulation cannot be held to 20%"
+
+
+FULL_GATE_DRIVE = {
+    "dead_time_ns": {corner: {"rising": 3.8, "falling": 4.0} for corner, _ in CORNERS},
+    "delay_ns": {corner: {"rising": 2.6, "falling": 2.9} for corner, _ in CORNERS},
+    "duty_error_pct": {corner: {"0.1": 0.2, "0.5": 0.01, "0.9": -0.1} for corner, _ in CORNERS},
+    "rail_monitor": MONITOR,
+}
+
+
+def block_project(tmp_path, skip=()):
+    """A project folder whose sizing has a gate drive and whose report holds every bench of the block."""
+    design = project(tmp_path)
+    sizing_path = tmp_path / "data" / "sky130" / "sizing.json"
+    sizing = json.loads(sizing_path.read_text())
+    sizing["gate_drive"] = {"predicted": FULL_GATE_DRIVE}
+    sizing_path.write_text(json.dumps(sizing))
+    folder = tmp_path / "build" / "signoff" / "hbridge_sky130"
+    values = (folder / "spec" / "values.csv").read_text().splitlines()
+    for corner, _ in CORNERS:
+        write_run(folder, "dead", corner, ["dead_time_ns = 3.9", "dead_time_ns = 4.1"],
+                  ["dead_rise_ns = 3.9", "dead_fall_ns = 4.1"])
+        for duty in ("0.1", "0.5", "0.9"):
+            error = {"0.1": 0.21, "0.5": 0.012, "0.9": 0.11}[duty]
+            write_run(folder, "duty", f"{corner}_duty_{duty}", [],
+                      [f"duty_error_pct = {error}", "tpd_rise_ns = 2.7", "tpd_fall_ns = 3.0"])
+            values.append(f"duty_error,{corner} duty={duty},{error},%,layout")
+        for temp in (-40, 125):
+            if ("monitor", corner, temp) not in skip:
+                write_run(folder, "monitor", f"{corner}_temp_{temp}", [],
+                          [f"{name} = {value}" for name, value in SIMULATED_MONITOR.items()])
+        write_run(folder, "sequence", corner, [], [f"out_diff_mv = {value}" for value in SEQUENCE])
+        values.append(f"logic_rail_absent,{corner},{max(SEQUENCE):g},mV,layout")
+    write_run(folder, "bridge_duty", "ss_hot_duty_0.1", ["duty_error_pct = 0.22", "duty_error_pct = 0.2"])
+    (folder / "spec" / "values.csv").write_text("\n".join(values) + "\n")
+    report = json.loads((folder / "report.json").read_text())
+    report["figures"][compare.AREA_FIGURE] = 45000.0
+    (folder / "report.json").write_text(json.dumps(report))
+    write_gds(tmp_path / "build" / "sky130" / "gds", GDS_SIZES)
+    return design
+
+
+def test_verb_with_the_whole_block(tmp_path, monkeypatch, capsys):
+    print("compare: the verb with every bench of the block")
+    block_project(tmp_path)
+    monkeypatch.chdir(tmp_path)
+    assert main(["compare", "designs/sky130.toml"]) == 0
+    out = capsys.readouterr().out
+    print(out)
+    csv = (tmp_path / "build" / "sky130" / "compare" / "predicted_vs_simulated.csv").read_text()
+    rows = [line.split(",") for line in csv.splitlines()[1:]]
+    predictions = [row[1] for row in rows]
+    assert predictions.count("rail_monitor.trip_v") == 6
+    assert predictions.count("out_diff_mv@d") == 3
+    assert predictions.count("bridge_duty") == 1 and predictions.count("area_um2") == 1
+    assert "MISSING" not in csv
+    area = [row for row in rows if row[1] == "area_um2"][0]
+    assert area[3:7] == ["hbridge.area_um2", "4.12e+04", "45000", "-3800"]
+
+
+def test_verb_with_a_monitor_run_missing_fails(tmp_path, monkeypatch, capsys):
+    print("compare: the verb with the monitor's ss_hot run at 125 C missing")
+    block_project(tmp_path, skip={("monitor", "ss_hot", 125)})
+    monkeypatch.chdir(tmp_path)
+    assert main(["compare", "designs/sky130.toml"]) == 1
+    captured = capsys.readouterr()
+    print(captured.out + captured.err)
+    assert "3 rows lack a figure and are marked MISSING" in captured.err
+    assert "monitor.monitor_trip_v at ss_hot temp=125" in captured.err
+    csv = (tmp_path / "build" / "sky130" / "compare" / "predicted_vs_simulated.csv").read_text()
+    assert csv.count("MISSING") == 3
+    assert "ss_hot temp=125,rail_monitor.trip_v,monitor sizing,monitor.monitor_trip_v,1.2,missing," in csv
