@@ -65,6 +65,12 @@ def build(design_path: Path, sizing_path: Path, out_root: Path, views=VIEWS) -> 
             print(f"build: layout of half_bridge ({kit})", flush=True)
             half_bridge.build_half_bridge(sizing, staging / "gds", out_root / f"{kit}.work" / "half_bridge",
                                           source=str(sizing_path))
+
+            from bridgesizer.layout import hbridge
+
+            print(f"build: layout of hbridge, level_shifter and rail_monitor ({kit})", flush=True)
+            hbridge.build_hbridge(sizing, staging / "gds", out_root / f"{kit}.work" / "hbridge",
+                                  source=str(sizing_path))
     except BaseException:
         shutil.rmtree(staging, ignore_errors=True)
         raise

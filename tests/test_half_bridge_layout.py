@@ -20,7 +20,8 @@ SWITCHES = {
     "nfet": {"model": "sky130_fd_pr__nfet_g5v0d10v5", "l_um": 0.5, "finger_w_um": 5.0, "nf": 4, "instances": 3},
 }
 GATE_CELLS = ("input_inverters", "level_shifter", "non_overlap", "taper_high", "taper_low")
-PORTS = {"IN", "OUT", "VDD", "PVDD", "VSS"}
+SIZED = GATE_CELLS + ("rail_monitor",)
+PORTS = {"IN", "IDLE", "OUT", "VDD", "PVDD", "VSS"}
 METALS = {(68, 5): (68, 20), (69, 5): (69, 20), (70, 5): (70, 20), (71, 5): (71, 20), (72, 5): (72, 20)}
 
 
@@ -38,7 +39,7 @@ class Uniform(dict):
 def small_sizing() -> dict:
     """A small switch_leg and gate drive, with one multi-finger, multi-instance stage in each taper."""
     sizing = {"switch_leg": json.loads(json.dumps(SWITCHES)), "taper": {"high": {"stages": 2}, "low": {"stages": 2}}}
-    probe = dict(sizing, gate_drive={name: Uniform(0.15 if name == "input_inverters" else 0.5) for name in GATE_CELLS})
+    probe = dict(sizing, gate_drive={name: Uniform(0.15 if name == "input_inverters" else 0.5) for name in SIZED})
     sizing["gate_drive"] = {name: {device.name: {"finger_w_um": device.finger_w_um, "l_um": device.l_um,
                                                  "nf": 1, "instances": 1} for device in cell.devices}
                             for name, cell in gatedrive.cells(probe).items()}
@@ -83,8 +84,10 @@ def test_each_cell_is_placed_once_by_name(drawn):
     print(f"layout: half_bridge holds {counts}")
     assert counts == {name: 1 for name in GATE_CELLS + ("switch_leg",)}
 
-    # Count the devices of every gate-drive cell against the description
+    # Count the devices of every gate-drive cell of the leg against the description
     for name, cell in gatedrive.cells(sizing).items():
+        if name not in GATE_CELLS:
+            continue
         children = {}
         for instance in layout.cell(name).each_inst():
             children[instance.cell.name] = children.get(instance.cell.name, 0) + instance.size()

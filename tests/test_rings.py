@@ -632,7 +632,9 @@ def test_guard_missing_cell_fails(tmp_path, capsys, cell):
     layout.read(str(path))
     layout.delete_cell(layout.cell(cell).cell_index())
     layout.write(str(path))
-    status, lines = run_guard(path, capsys)
+
+    # Deleting the cell leaves its devices as top cells, so name the one to check
+    status, lines = run_guard(path, capsys, "--cell", "half_bridge")
     assert status == 1
     assert lines[-1].startswith(f"rings: FAIL guard ring check cannot run: no {cell} instance in half_bridge")
 
@@ -698,3 +700,109 @@ def test_guard_command_line(tmp_path):
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     print(result.stdout)
     assert result.returncode == 1 and "rings: FAIL guard ring check cannot run" in result.stdout
+
+
+# Two legs, the second mirrored
+
+LEG_PLACES = (db.Trans(0, 0), db.Trans(db.Trans.M90, 150000, 0))
+
+
+def two_switch_gds(path: Path, ringed: tuple) -> Path:
+    """Write hbridge with one nfet switch_leg placed twice and a collector ring around the given placements."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("hbridge")
+    leg = layout.create_cell("switch_leg")
+    leg.shapes(layout.layer(*rings.POLY)).insert(db.Box(4000, -600, 4500, 5600))
+    leg.shapes(layout.layer(*switch_leg.LAYERS["diff"])).insert(db.Box(0, 0, 10000, 5000))
+    leg.shapes(layout.layer(*switch_leg.LAYERS["hvi"])).insert(db.Box(-30000, -30000, 40000, 35000))
+    for place in LEG_PLACES:
+        top.insert(db.CellInstArray(leg.cell_index(), place))
+    for number in ringed:
+        place = LEG_PLACES[number]
+        for name in ("nwell", "nsdm"):
+            top.shapes(layout.layer(*switch_leg.LAYERS[name])).insert(rectangle_ring(WELL, 6000).transformed(place))
+        top.shapes(layout.layer(*switch_leg.LAYERS["tap"])).insert(rectangle_ring(INNER_TAP, 500).transformed(place))
+        top.shapes(layout.layer(*switch_leg.LAYERS["licon"])).insert(contact_ring(INNER_TAP, 500).transformed(place))
+    layout.write(str(path))
+    return path
+
+
+def array_label(lines, box: db.Box) -> str:
+    """The label that the check gave the array drawn at a box."""
+    text = rings.box_text(box)
+    (line,) = [line for line in lines if line.startswith("rings: nfet array") and line.endswith(text)]
+    return line[len("rings: "):line.index(", ")]
+
+
+def test_collector_rings_of_both_legs_pass(tmp_path, capsys):
+    print("rings: two switch_leg placements, each in its own collector ring")
+    status, lines = run(two_switch_gds(tmp_path / "both.gds", (0, 1)), capsys)
+    assert status == 0
+    assert f"rings: collector check of hbridge in {tmp_path / 'both.gds'}" in lines
+    assert lines[-1].startswith("rings: PASS collector ring closed and tapped around every nfet array (2)")
+
+
+@pytest.mark.parametrize("ringed", [0, 1])
+def test_collector_ring_of_one_leg_only_fails(tmp_path, capsys, ringed):
+    print(f"rings: a collector ring around switch_leg placement {ringed + 1} of 2 only")
+    status, lines = run(two_switch_gds(tmp_path / "one.gds", (ringed,)), capsys)
+    assert status == 1
+    assert lines[-1].startswith("rings: FAIL collector ring open around 1 of 2 nfet arrays")
+    bare = db.Box(0, 0, 10000, 5000).transformed(LEG_PLACES[1 - ringed])
+    label = array_label(lines, bare)
+    assert lines[-2].startswith(f"rings: collector ring open around {label}: no closed n-well loop holds it")
+
+
+def two_leg_gds(path: Path, ringed: tuple) -> Path:
+    """Write hbridge with half_bridge placed twice, its rings drawn in hbridge around the given placements."""
+    layout = db.Layout()
+    layout.read(str(guard_gds(path, guards=(), wells=())))
+    top = layout.create_cell("hbridge")
+    for place in LEG_PLACES:
+        top.insert(db.CellInstArray(layout.cell("half_bridge").cell_index(), place))
+    for number in ringed:
+        place = LEG_PLACES[number]
+        tapped_ring(layout, top, GUARD.transformed(place), PSDM)
+        well = GUARD_WELL.transformed(place)
+        top.shapes(layout.layer(*switch_leg.LAYERS["nwell"])).insert(rectangle_ring(well, WELL_WIDTH))
+        tapped_ring(layout, top, well.enlarged(-500, -500), switch_leg.LAYERS["nsdm"])
+    layout.write(str(path))
+    return path
+
+
+def test_guard_rings_of_both_legs_pass(tmp_path, capsys):
+    print("rings: two half_bridge placements, each level shifter in its own rings")
+    status, lines = run_guard(two_leg_gds(tmp_path / "both.gds", (0, 1)), capsys)
+    assert status == 0
+    assert "rings: 8 switch devices and arrays in switch_leg" in lines
+    assert lines[-1].startswith("rings: PASS guard ring and n-well ring closed, tapped and clear of the switches "
+                                "around every level_shifter instance (2)")
+
+
+@pytest.mark.parametrize("ringed", [0, 1])
+def test_guard_ring_of_one_leg_only_fails(tmp_path, capsys, ringed):
+    print(f"rings: rings around the level shifter of half_bridge placement {ringed + 1} of 2 only")
+    status, lines = run_guard(two_leg_gds(tmp_path / "one.gds", (ringed,)), capsys)
+    assert status == 1
+    assert lines[-1].startswith("rings: FAIL guard ring fails around 1 of 2 level_shifter instances")
+    bare = rings.box_text(db.Box(-1500, -1500, 5500, 3500).transformed(LEG_PLACES[1 - ringed]))
+    (line,) = [line for line in lines if line.startswith("rings: level_shifter ") and line.endswith(bare)]
+    label = line[len("rings: "):line.index(" at ")]
+    failures = [line for line in lines if line.startswith("rings: guard ring of ")]
+    assert failures and all(line.startswith(f"rings: guard ring of {label}: no closed ") for line in failures)
+
+
+def test_two_top_cells_need_a_cell_name(tmp_path, capsys):
+    print("rings: a GDS with two top cells and no --cell")
+    path = two_switch_gds(tmp_path / "tops.gds", (0, 1))
+    layout = db.Layout()
+    layout.read(str(path))
+    layout.create_cell("stray").shapes(layout.layer(*switch_leg.LAYERS["diff"])).insert(db.Box(0, 0, 100, 100))
+    layout.write(str(path))
+    for check in ("collector", "guard"):
+        status, lines = run(path, capsys, check=check)
+        assert status == 1
+        assert lines[-1].endswith(f"{path}: 2 top cells (hbridge, stray), name one with --cell")
+    status, lines = run(path, capsys, "--cell", "hbridge")
+    assert status == 0

@@ -83,6 +83,7 @@ RULES = {
     "hvi_margin": 500,
     "hvi_hole": 1000,           # thin cells to the edge of the hole in the HVI
     "pin_w": 2000,
+    "leg_gap": 2000,            # between the mirrored legs of hbridge
     "via4_inset": 310,          # met5 enclosure of via4
 }
 

@@ -73,8 +73,8 @@ def read_description(sizing: dict, source: str) -> tuple:
     return cells, instances
 
 
-def switch_pins(layout: db.Layout, cell: db.Cell) -> dict:
-    """Labelled pins of switch_leg with the metal shape under each."""
+def labelled_pins(layout: db.Layout, cell: db.Cell) -> dict:
+    """Labelled pins of a cell with the largest metal shape under each, its own or its subcells'."""
     pins = {}
     for metal, pair in LABEL_LAYERS.items():
         label = layout.find_layer(*pair)
@@ -87,12 +87,17 @@ def switch_pins(layout: db.Layout, cell: db.Cell) -> dict:
             probe = db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1)
             pin = [box for box in (s.bbox() for s in cell.shapes(layout.layer(*PIN_LAYERS[metal])).each())
                    if box.overlaps(probe)]
-            under = [box for box in (s.bbox() for s in cell.shapes(layout.layer(*LAYERS[metal])).each())
-                     if box.overlaps(probe)]
+            under = [item.shape().bbox().transformed(item.trans())
+                     for item in cell.begin_shapes_rec_overlapping(layout.layer(*LAYERS[metal]), probe).each()]
             if not pin or not under:
-                raise BridgeError(f"{SWITCH}: label {shape.text.string} has no pin or metal under it")
+                raise BridgeError(f"{cell.name}: label {shape.text.string} has no pin or metal under it")
             pins[shape.text.string] = Pin(shape.text.string, metal, max(under, key=lambda box: box.area()), pin[0])
     return pins
+
+
+def switch_pins(layout: db.Layout, cell: db.Cell) -> dict:
+    """Labelled pins of switch_leg with the metal shape under each."""
+    return labelled_pins(layout, cell)
 
 
 def order_trunks(trunks: dict, terminals: list) -> list:
@@ -318,8 +323,8 @@ def drop_crowded_cuts(cell: db.Cell, layer: int, space: int) -> int:
     return len(crowded)
 
 
-def assemble(layout: db.Layout, instances: tuple, layouts: dict, switch_cell: db.Cell) -> db.Cell:
-    """Place the cells of one leg, ring the logic corner and wire the top level."""
+def assemble(layout: db.Layout, instances: tuple, layouts: dict, switch_cell: db.Cell) -> tuple:
+    """Place the cells of one leg, ring the logic corner and wire the top level; return it and its trunks."""
     top = layout.create_cell(CELL)
     drawing = Drawing(layout, top)
     top.insert(db.CellInstArray(switch_cell.cell_index(), db.Trans()))
@@ -428,14 +433,26 @@ def assemble(layout: db.Layout, instances: tuple, layouts: dict, switch_cell: db
     for via in ("via2", "via3", "via4"):
         drop_crowded_cuts(top, layout.layer(*LAYERS[via]), VIAS[via][1])
     drawing.rect("boundary", top.bbox())
-    return top
+    return top, {net: trunk.box for net, trunk in trunks.items()}
 
 
-def build_half_bridge(sizing: dict, out_dir: Path, work_dir: Path, source: str = "sizing") -> Path:
-    """Draw half_bridge from the sizing and write out_dir/half_bridge.gds."""
-    out_dir = Path(out_dir)
+@dataclass
+class Drawn:
+    layout: db.Layout
+    top: db.Cell
+    cells: dict
+    trunks: dict
+
+
+def draw_half_bridge(sizing: dict, work_dir: Path, source: str = "sizing", extra: tuple = ()) -> Drawn:
+    """Draw half_bridge, and the extra gate-drive cells beside it in the same layout."""
     work_dir = Path(work_dir).resolve()
     cells, instances = read_description(sizing, source)
+    described = gatedrive.cells(sizing, source)
+    for name in extra:
+        if name not in described:
+            raise DesignError(f"{source}: no gate-drive cell {name} to draw")
+        cells[name] = described[name]
     sides = {side: switch_leg.read_side(sizing, side, source) for side in ("pfet", "nfet")}
     chosen = {name: gate_drive.plan_variants(cell, source) for name, cell in cells.items()}
     variants = list({variant.name: variant for table in chosen.values() for variant in table.values()}.values())
@@ -459,14 +476,18 @@ def build_half_bridge(sizing: dict, out_dir: Path, work_dir: Path, source: str =
             raise BridgeError(f"{variant_gds / variant.name}.gds holds no cell {variant.name}")
         templates[variant.name] = gate_drive.strap_device(layout, cell, variant)
     layouts = {name: gate_drive.draw_cell(layout, cell, chosen[name], templates) for name, cell in cells.items()}
-    top = assemble(layout, instances, layouts, layout.cell(SWITCH))
+    top, trunks = assemble(layout, instances, layouts, layout.cell(SWITCH))
     box = top.dbbox()
     print(f"half_bridge: {box.width():.1f} x {box.height():.1f} um, {box.width() * box.height() / 1e6:.4f} mm2")
+    return Drawn(layout, top, layouts, trunks)
 
-    # Write beside the target and rename when complete
+
+def write_gds(layout: db.Layout, out_dir: Path, name: str) -> Path:
+    """Write out_dir/NAME.gds beside the target and rename it when complete."""
+    out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
-    target = out_dir / f"{CELL}.gds"
-    handle, temporary = tempfile.mkstemp(prefix=f".{CELL}.", suffix=".gds", dir=out_dir)
+    target = out_dir / f"{name}.gds"
+    handle, temporary = tempfile.mkstemp(prefix=f".{name}.", suffix=".gds", dir=out_dir)
     os.close(handle)
     try:
         layout.write(temporary)
@@ -474,8 +495,14 @@ def build_half_bridge(sizing: dict, out_dir: Path, work_dir: Path, source: str =
     except BaseException:
         Path(temporary).unlink(missing_ok=True)
         raise
-    print(f"half_bridge: wrote {target}")
+    print(f"{name}: wrote {target}")
     return target
+
+
+def build_half_bridge(sizing: dict, out_dir: Path, work_dir: Path, source: str = "sizing") -> Path:
+    """Draw half_bridge from the sizing and write out_dir/half_bridge.gds."""
+    drawn = draw_half_bridge(sizing, work_dir, source)
+    return write_gds(drawn.layout, out_dir, CELL)
 
 
 def main(argv=None) -> int:

@@ -75,8 +75,8 @@ def box_text(box: db.Box) -> str:
     return f"({um(box.left)}, {um(box.bottom)}; {um(box.right)}, {um(box.top)}) um"
 
 
-def read_top(path, cell_name: str) -> tuple:
-    """Read a GDS file and return the layout and its named cell."""
+def read_top(path, cell_name: str | None = None) -> tuple:
+    """Read a GDS file and return the layout and its named cell, or its one top cell."""
     path = Path(path)
     if not path.is_file():
         raise BridgeError(f"{path}: no such file")
@@ -90,10 +90,14 @@ def read_top(path, cell_name: str) -> tuple:
     except RuntimeError as error:
         reason = str(error).split(" in Layout.read")[0]
         raise BridgeError(f"{path}: garbled GDS ({reason})") from None
+    tops = sorted(top.name for top in layout.top_cells())
+    if cell_name is None:
+        if len(tops) != 1:
+            raise BridgeError(f"{path}: {len(tops)} top cells ({', '.join(tops) or 'none'}), name one with --cell")
+        cell_name = tops[0]
     cell = layout.cell(cell_name)
     if cell is None:
-        tops = ", ".join(sorted(top.name for top in layout.top_cells())) or "none"
-        raise BridgeError(f"{path}: no cell {cell_name} (top cells: {tops})")
+        raise BridgeError(f"{path}: no cell {cell_name} (top cells: {', '.join(tops) or 'none'})")
     return layout, cell
 
 
@@ -311,19 +315,36 @@ def well_taps(layers: dict, target: db.Region, switches: list = ()) -> tuple:
     return taps, None
 
 
-def check_collector(path, cell_name: str = "switch_leg", limit: int = CONTACT_GAP) -> tuple:
+def collector_arrays(layout: db.Layout, cell: db.Cell, layers: dict) -> list:
+    """Thick-oxide nfet arrays of every switch_leg placement under a cell, or of the cell itself if it holds none."""
+    legs = [] if cell.name == SWITCHES else placements(layout, cell, SWITCHES)
+    if not legs:
+        return [(f"nfet array {number}", array, gates) for number, (array, gates) in enumerate(nfet_arrays(layers), 1)]
+
+    # Find the arrays once in switch_leg and carry them into each placement
+    leg = layout.cell(SWITCHES)
+    own = {name: layer_region(layout, leg, COLLECTOR_LAYERS[name]) for name in ("nwell", "diff", "poly", "hvi")}
+    arrays = nfet_arrays(own)
+    found = []
+    for place, trans in enumerate(legs, 1):
+        for array, gates in arrays:
+            found.append((f"nfet array {len(found) + 1} ({SWITCHES} {place})", array.transformed(trans), gates))
+    return found
+
+
+def check_collector(path, cell_name: str | None = None, limit: int = CONTACT_GAP) -> tuple:
     """Hold every thick-oxide nfet array to a closed, tapped collector ring; return the count and the failures."""
     layout, cell = read_top(path, cell_name)
+    cell_name = cell.name
     print(f"rings: collector check of {cell_name} in {path}")
     layers = {name: flat_region(layout, cell, name, pair) for name, pair in COLLECTOR_LAYERS.items()}
 
     # Find the arrays
-    arrays = nfet_arrays(layers)
+    arrays = collector_arrays(layout, cell, layers)
     if not arrays:
         raise BridgeError(f"no thick-oxide nfet array in {cell_name} (no poly over diff under hvi outside nwell)")
     failures = []
-    for number, (array, gates) in enumerate(arrays, 1):
-        label = f"nfet array {number}"
+    for label, array, gates in arrays:
         print(f"rings: {label}, {gates} gates in {array.count()} active areas, {box_text(array.bbox())}")
 
         # Find the n+ tap loops in n-well loops around it
@@ -363,9 +384,10 @@ def switch_devices(layout: db.Layout, top: db.Cell) -> list:
     return switches
 
 
-def check_guard(path, cell_name: str = "half_bridge", limit: int = CONTACT_GAP) -> tuple:
+def check_guard(path, cell_name: str | None = None, limit: int = CONTACT_GAP) -> tuple:
     """Hold every level_shifter placement to a closed, tapped p+ guard ring and n-well ring with no switch inside."""
     layout, cell = read_top(path, cell_name)
+    cell_name = cell.name
     print(f"rings: guard ring check of {cell_name} in {path}")
     layers = {name: flat_region(layout, cell, name, pair) for name, pair in GUARD_LAYERS.items()}
 
@@ -404,11 +426,11 @@ def check_guard(path, cell_name: str = "half_bridge", limit: int = CONTACT_GAP) 
     return len(shifters), failures
 
 
-# Check, default top cell, prefix of an input error, failing and passing verdicts
+# Check, prefix of an input error, failing and passing verdicts
 CHECKS = {
-    "collector": (check_collector, "switch_leg", "", "collector ring open around {failed} of {count} nfet arrays",
+    "collector": (check_collector, "", "collector ring open around {failed} of {count} nfet arrays",
                   "collector ring closed and tapped around every nfet array ({count})"),
-    "guard": (check_guard, "half_bridge", "guard ring check cannot run: ",
+    "guard": (check_guard, "guard ring check cannot run: ",
               "guard ring fails around {failed} of {count} level_shifter instances",
               "guard ring and n-well ring closed, tapped and clear of the switches around every level_shifter "
               "instance ({count})"),
@@ -420,12 +442,12 @@ def main(argv=None) -> int:
                                      description="Check the rings of a layout.")
     parser.add_argument("check", choices=sorted(CHECKS))
     parser.add_argument("gds", type=Path)
-    parser.add_argument("--cell", help="top cell (switch_leg for collector, half_bridge for guard)")
+    parser.add_argument("--cell", help="cell to check (default: the file's one top cell)")
     args = parser.parse_args(argv)
-    check, cell, prefix, failed_text, passed_text = CHECKS[args.check]
+    check, prefix, failed_text, passed_text = CHECKS[args.check]
     started = time.perf_counter()
     try:
-        count, failures = check(args.gds, args.cell or cell)
+        count, failures = check(args.gds, args.cell)
     except BridgeError as error:
         print(f"rings: FAIL {prefix}{error}")
         return 1
