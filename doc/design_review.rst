@@ -405,3 +405,105 @@ review pass that had no part in the changes worked these cases by hand.
        is a DC row at every corner and crossing.
      - Not built yet: the sequence bench's four cases and the threshold row
        (pending row logic_rail_absent).
+
+Review of the rail monitor and the whole block
+----------------------------------------------
+
+Before the whole block was signed off, a fresh review pass that saw only the
+requirements and the plan of the rail monitor, the level shifter's NOR and the
+whole block worked the cases below with arithmetic and ngspice runs of single
+devices and of the monitor as the plan described it (tt, ss and ff at -40, 27
+and 125 C, PVDD 3.3 V). It did not run the level shifter, the whole block or
+the sequence bench. The plan described the hysteresis branch with its switched
+pfet at the PVDD end and every device at one L, while the cell switches the
+branch at X and sets only the sense device's L, so the monitor figures of M2
+belong to that description rather than to the cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason
+     - covering test or run
+   * - M1
+     - The sequence figure taken as V(OUTA) - V(OUTB) reads 0 V when both legs
+       are frozen high, and with both inputs low and both latches started wrong
+       a frozen pair gives 0 V across the load. A .nodeset only steers the
+       first operating point, so the wrong start may silently not happen. After
+       a perfect trip from the 100 mW level the load itself still rings to
+       -77 mV at 28 us.
+     - high
+     - SEQUENCE_FIX
+     - SEQUENCE_RUN
+   * - M2
+     - With every device at one L the trip (1.206 to 1.301 V) and release
+       (1.304 to 1.369 V) do not move with L, and the hysteresis is 68 to
+       98 mV, so the plan's figures and its square-law margins did not follow
+       from the plan's description.
+     - high
+     - The cell's own netlist (bridgesizer/gatedrive.py) is the definition.
+       The window is signed off from the slow-ramp bench on the extracted
+       cells, and the sizing's prediction is only held against it in the
+       predicted-versus-simulated table.
+     - MONITOR_RUN
+   * - M3
+     - With 68 mV of hysteresis and 100 to 150 mV of ripple, IDLE chatters
+       while the rail crosses the window (30 to 500 edges per pass, runt
+       pulses down to 2.5 ns at 10 MHz ripple).
+     - medium
+     - Not mended. Both points lie below the lowest corner rail less the ripple
+       allowance, so a rail inside its specified range never reaches them, and
+       the shifter works throughout the window, so a runt only holds both legs
+       idle for its length and passes through the interlock. The cell's
+       hysteresis is larger than the reviewed description's (see M2).
+     - MONITOR_RUN (hysteresis of the cell at every corner)
+   * - M4
+     - On a slow ramp XB takes 2.5 to 4.8 us and IDLE 174 to 277 ns to swing,
+       so the NOR sees IDLE between the rails for hundreds of nanoseconds
+       (PVDD crowbar peak 121 to 155 uA).
+     - medium
+     - Not mended: IDLE only moves while the rail crosses the window, and a
+       slow S still passes through the non-overlap generator's interlock. A
+       regenerative stage ahead of IDLE would remove it.
+     - The sequence bench's 2 us and 100 us ramps (row logic_rail_absent).
+   * - M5
+     - The trip moves about 0.3 V per volt of PVDD. At 3.6 V the release
+       reaches 1.472 V at ss -40 C and 1.527 V at fs -40 C, and the static
+       current 232 nA.
+     - medium
+     - Not mended: the specification fixes PVDD at 3.3 V at every corner and
+       states no tolerance. A PVDD range would enter the window row as corners.
+     - None yet.
+   * - M6
+     - The skew corners are not in the window row. At fs -40 C the release is
+       1.425 V, 45 mV below the window's top.
+     - low
+     - The crossing study (pending row sky130:study:crossings) runs the sf and
+       fs skews of every block's shortest bench, the monitor bench among them.
+     - Not run yet (pending row sky130:study:crossings).
+   * - M7
+     - With a 100 ns PVDD rise and VDD at 0 V, IDLE stays below PVDD/2 for 59
+       to 70 ns while PVDD is above 1.5 V.
+     - low
+     - Not mended: the specification gives no PVDD slew. The sequence bench's
+       PVDD-first case ramps PVDD SLEW_TEXT.
+     - The sequence bench's PVDD-first case.
+   * - M8
+     - A 1 mV DC sweep of the monitor jumps between branches and reports an
+       inverted hysteresis, and trapezoidal integration rings into false edges.
+     - low
+     - The window bench is a transient ramp and its post script counts the
+       edges; TRAP_TEXT
+     - MONITOR_RUN
+
+The same pass found these to hold: the window at PVDD 3.3 V over tt, ss and ff
+at -40, 27 and 125 C for its description (231 mV above the shifter's 1.07 V and
+101 mV below 1.47 V at ss -40 C), a mismatch spread of 1.8 mV (trip) and
+1.6 mV (release) over 8 samples at tt, a static current of 14 to 117 nA with
+the rail present and under 1.3 nA with it absent, node X held at 3.300 V by
+the loads at 125 C with the rail absent, IDLE high 75 to 115 ns after a 100 ns
+collapse of the rail begins (about 18 mV on the load by hand), and the force
+entering ahead of the non-overlap generator.

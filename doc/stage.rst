@@ -211,8 +211,13 @@ at each corner, at -40 C and 125 C, and for 8 mismatch samples.
 Whole block
 -----------
 
-The top cell ``hbridge`` holds two ``half_bridge`` cells, the second mirrored,
-and the rail monitor.
+The top cell ``hbridge`` holds two ``half_bridge`` cells and the rail monitor.
+Leg B is mirrored so that the two switch arrays face each other across 2 um,
+and the PVDD and VSS pins sit on short met4 and met5 bars that join the two
+legs' switch buses. With the logic corners in the middle instead, every switch
+current would cross about 210 um of the legs' met5 strips. IDLE and VDD carry
+almost no current, so they run the length of the block to leg B in a channel
+below it. The monitor stands above leg A's logic corner.
 
 ======  ==========  ===========================================
 port    direction   function
