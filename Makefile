@@ -60,10 +60,12 @@ check-rings: $(STAMP)
 	$(PYTHON) -m bridgesizer.layout.rings collector $(BUILD)/gds/hbridge.gds
 	$(PYTHON) -m bridgesizer.layout.rings guard $(BUILD)/gds/hbridge.gds
 
-# Ron at ss_hot with each extracted resistor scaled by its layer's factor k; after signoff run,
-# whose tt figure it compares with
+# Ron of the switch legs at ss_hot with each extracted resistor scaled by its layer's factor k; after
+# signoff run, whose extracted switch_leg it compares with at tt
 wire-corner: $(STAMP)
-	$(PYTHON) -m bridgesizer.wirecorner --config signoff/hbridge_$(KIT).toml --corner ss_hot --cell switch_leg
+	$(PYTHON) -m bridgesizer.wirecorner --config signoff/hbridge_$(KIT).toml --corner ss_hot --cell switch_leg \
+		--deck $(BUILD)/benches/ron_switches.sp \
+		--signoff-netlist build/signoff/hbridge_$(KIT)/netlists/switch_leg.spice
 
 # The dead bench's rising-edge window against a whole period with the real inductor, at tt (outside CI)
 window-check: $(STAMP)

@@ -15,10 +15,13 @@ from bridgesizer.files import write_text
 from bridgesizer.schematic import switch_sizes
 
 LOAD_MA = 80
+# Figures by bench, one bench to a name. ron_switches and bridge_duty print the names
+# of ron and duty again.
 FIGURES = {
     "ron": ("path_res_ohm", "ron_high_ohm", "ron_low_ohm"),
     "dead": ("dead_time_ns", "dead_rise_ns", "dead_fall_ns"),
     "duty": ("duty_error_pct", "tpd_rise_ns", "tpd_fall_ns"),
+    "sequence": ("out_diff_mv", "peak_pvdd_ma"),
 }
 GENERATED_BY = "bridgesizer build (bridgesizer.benches)"
 
@@ -43,9 +46,40 @@ SERVO_GAIN = 1e9
 # Pulse widths of the full form
 FULL_WIDTHS_NS = tuple(step * 0.5 for step in range(41))
 
+# Edge windows of the whole block
+BRIDGE_PROBES = "v(ina) v(outa) v(inb) v(outb)"
+
+# Logic-rail sequence
+SEQUENCE_LEAD_S = 100e-9
+# The PWM starts after the rail's first corner, so that no edge meets a corner of the rail
+PWM_START_S = 200e-9
+RAMP_A_S = 2e-6
+RAMP_B_S = 100e-6
+COLLAPSE_C_S = 100e-9
+RAMP_D_S = 10e-6
+HOLD_S = 2e-6
+SWITCHING_PERIODS = 1
+SETTLE_PERIODS = 2
+# Only the DC across the load is wanted, not edge times. On the schematic at three
+# corners, TMAX 50 and 500 ns moved out_diff_mv by at most 0.07 mV from 10 and 100 ns
+# with a third of the time points. The peak PVDD current is not resolved at either.
+TMAX_SWITCHING_S = 50e-9
+TMAX_STATIC_S = 500e-9
+# The first step follows TSTEP. From 1 ps the 140.7 nF across the load outweighed the
+# 1e12 ohm shunts by far, and the first time point failed.
+TSTEP_SEQUENCE_S = 1e-9
+SEQUENCE_PROBES = "v(vdd) v(pvdd) v(outa) v(outb) v(fa) v(fb) i(vpvdd)"
+
 
 @dataclass(frozen=True)
 class HalfCircuit:
+    inductance_h: float
+    capacitance_f: float
+    load_ohm: float
+
+
+@dataclass(frozen=True)
+class BridgeLoad:
     inductance_h: float
     capacitance_f: float
     load_ohm: float
@@ -86,9 +120,16 @@ def _expm(environment):
     return environment.from_string(match.group(0)).module.expm
 
 
-def render_ron(load_ma=LOAD_MA):
-    """The ron deck: both conducting paths of the bridge at load_ma."""
-    return _templates().get_template("ron.sp.j2").render(load_ma=load_ma, load_a=f"{load_ma / 1000:g}")
+def render_ron(load_ma=LOAD_MA, generated_by=GENERATED_BY):
+    """The ron deck: both conducting paths of the whole block at load_ma, drivers on."""
+    return _templates().get_template("ron.sp.j2").render(load_ma=load_ma, load_a=f"{load_ma / 1000:g}",
+                                                         generated_by=generated_by)
+
+
+def render_ron_switches(load_ma=LOAD_MA, generated_by=GENERATED_BY):
+    """The same two paths on the pair of switch legs alone, for the wire corner."""
+    return _templates().get_template("ron_switches.sp.j2").render(load_ma=load_ma, load_a=f"{load_ma / 1000:g}",
+                                                                  generated_by=generated_by)
 
 
 # Inputs from the sizing and the design
@@ -106,14 +147,32 @@ def half_circuit(sizing, source="sizing"):
     return values
 
 
-def carrier_hz(sizing, design=None, source="sizing"):
-    """The carrier of the design that the sizing was made for, or of the design given."""
+def bridge_load(sizing, source="sizing"):
+    """The filter and load of the whole block: each output's inductor, C and R across the load."""
+    try:
+        section = sizing["filter"]
+        values = BridgeLoad(float(section["l_leg_uh"]) * 1e-6, float(section["c_load_nf"]) * 1e-9,
+                            2 * float(section["half_r_ohm"]))
+    except (KeyError, TypeError, ValueError) as error:
+        raise DesignError(f"{source}: filter section lacks or garbles {error}") from None
+    if min(values.inductance_h, values.capacitance_f, values.load_ohm) <= 0:
+        raise DesignError(f"{source}: the bench load needs positive values, not {values}")
+    return values
+
+
+def sizing_design(sizing, design=None, source="sizing"):
+    """The design that the sizing was made for, or the design given."""
     if design is None:
         name = sizing.get("design") if isinstance(sizing, dict) else None
         if not name:
             raise DesignError(f"{source}: names no design file, so the carrier is unknown")
         design = load_design(Path(name))
-    return design.carrier_hz
+    return design
+
+
+def carrier_hz(sizing, design=None, source="sizing"):
+    """The carrier of the design that the sizing was made for, or of the design given."""
+    return sizing_design(sizing, design, source).carrier_hz
 
 
 def designed_delay_ns(sizing, source="sizing"):
@@ -235,17 +294,51 @@ def render_duty(sizing, carrier, **options):
     return render_edges("duty", sizing, carrier, **options)
 
 
+def render_bridge_duty(sizing, carrier, source="sizing", generated_by=GENERATED_BY):
+    """The duty deck of the whole block: INA at the duty, INB its complement, one window per edge pair."""
+    load = half_circuit(sizing, source)
+    environment = _templates()
+    return environment.get_template("bridge_duty.sp.j2").render(
+        generated_by=generated_by, expm=_expm(environment),
+        inductance=load.inductance_h, capacitance=load.capacitance_f, load=load.load_ohm,
+        period=1 / carrier, test_current=TEST_MA / 1000, largest_resistance=LARGEST_RESISTANCE_OHM,
+        lead=LEAD_S, edge=EDGE_S, window=WINDOW_S, tmax=TMAX_S, tstep=TSTEP_S, probes=BRIDGE_PROBES)
+
+
+def render_sequence(sizing, design, source="sizing", generated_by=GENERATED_BY):
+    """The sequence deck: four logic-rail cases of the whole block into the bench load."""
+    load = bridge_load(sizing, source)
+    if not design.power_w > 0:
+        raise DesignError(f"{design.path}: an output power of {design.power_w} W sets no duty")
+    return _templates().get_template("sequence.sp.j2").render(
+        generated_by=generated_by, power=design.power_w, period=1 / design.carrier_hz,
+        inductance=load.inductance_h, capacitance=load.capacitance_f, load=load.load_ohm,
+        largest_resistance=LARGEST_RESISTANCE_OHM, lead=SEQUENCE_LEAD_S, pwm_start=PWM_START_S, edge=EDGE_S,
+        tstep=TSTEP_SEQUENCE_S,
+        ramp_a=RAMP_A_S, ramp_b=RAMP_B_S, collapse_c=COLLAPSE_C_S, ramp_d=RAMP_D_S, hold=HOLD_S,
+        switching_periods=SWITCHING_PERIODS, settle_periods=SETTLE_PERIODS,
+        tmax_switching=TMAX_SWITCHING_S, tmax_static=TMAX_STATIC_S, probes=SEQUENCE_PROBES)
+
+
 def write_benches(sizing, out_dir, source="sizing", design=None):
     """Write every bench deck into out_dir; returns their paths by bench name.
 
     dead_full holds the whole list of pulse widths and runs outside CI."""
+    # railwindow renders through this module's templates, so it is imported here
+    from bridgesizer import railwindow
+
     switch_sizes(sizing, source)
-    carrier = carrier_hz(sizing, design, source)
+    design = sizing_design(sizing, design, source)
+    carrier = design.carrier_hz
     decks = {
         "ron": render_ron(),
+        "ron_switches": render_ron_switches(),
         "dead": render_dead(sizing, carrier, source=source),
         "dead_full": render_dead(sizing, carrier, FULL_WIDTHS_NS, source=source),
         "duty": render_duty(sizing, carrier, source=source),
+        "bridge_duty": render_bridge_duty(sizing, carrier, source=source),
+        "sequence": render_sequence(sizing, design, source=source),
+        "monitor": railwindow.render_monitor(sizing, source),
     }
 
     out_dir = Path(out_dir)

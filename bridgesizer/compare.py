@@ -513,6 +513,10 @@ def bridge_duty_row(report_path, limits, corners, netlist):
         return []
     folder = run_folder(corner, duty)
     figure = "duty_error_pct"
+    if not (Path(report_path).parent / "spec" / BRIDGE_DUTY_BENCH).is_dir():
+        print(f"compare: the report holds no {BRIDGE_DUTY_BENCH} runs, so the whole block's duty error at "
+              f"{corner} duty={duty} is not held against the half_bridge run")
+        return []
     alone = printed(report_path, "duty", [folder], [figure]) or {}
     whole = printed(report_path, BRIDGE_DUTY_BENCH, [folder], [figure]) or {}
     values = [None if found.get(figure) is None else worst(found[figure]) for found in (alone, whole)]

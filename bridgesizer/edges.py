@@ -15,10 +15,14 @@ from bridgesizer.errors import BridgeError, DesignError, SimulationError
 STATE_KEYS = {
     "dead": ("vdd_v", "pvdd_v", "period_s", "duty", "lead_s", "vthn_v", "vthp_v"),
     "duty": ("vdd_v", "pvdd_v", "period_s", "duty", "lead_s"),
+    "bridge_duty": ("vdd_v", "pvdd_v", "period_s", "duty", "lead_s"),
 }
-ROWS = {"dead": "dead_time", "duty": "duty_error"}
+ROWS = {"dead": "dead_time", "duty": "duty_error", "bridge_duty": "duty_error"}
 COLUMNS = ("v(in)", "v(out)", "v(xdut.gh)", "v(xdut.gl)")
 EDGES = {"rise": "rising", "fall": "falling"}
+# Columns of each leg in the whole block's windows; leg B runs at the complement
+LEGS = {"A": ("v(ina)", "v(outa)"), "B": ("v(inb)", "v(outb)")}
+OPPOSITE = {"rising": "falling", "falling": "rising"}
 
 # A rendered pulse must show at half the rail within this of its width
 WIDTH_TOLERANCE_S = 0.05e-9
@@ -368,7 +372,38 @@ def measure_duty(folder, limits):
             "duty_error_pct": [error]}
 
 
-MEASURES = {"dead": measure_dead, "duty": measure_duty}
+def leg_wave(wave, leg):
+    """The input and output of one leg of the whole block under the names of the one-leg benches."""
+    source_in, source_out = LEGS[leg]
+    return Waveform(wave.path, wave.time, {"v(in)": wave[source_in], "v(out)": wave[source_out]})
+
+
+def measure_bridge_duty(folder, limits):
+    folder = Path(folder)
+    state = read_state(folder / "bridge_duty_state.txt", STATE_KEYS["bridge_duty"])
+    bounds = row_limits(limits, ROWS["bridge_duty"])
+    waves = {suffix: read_waveform(folder / f"bridge_duty_{suffix}.txt", LEGS["A"] + LEGS["B"]) for suffix in EDGES}
+    figures = {"duty_error_pct": [], "tpd_rise_ns": [], "tpd_fall_ns": []}
+    for leg in LEGS:
+        delays = {}
+        for suffix, edge in EDGES.items():
+            own = edge if leg == "A" else OPPOSITE[edge]
+            delays[own] = edge_delay(leg_wave(waves[suffix], leg), state, own)
+            print(f"bridge_duty: leg {leg}, {own} edge, IN to OUT {delays[own] * 1e9:.3f} ns", flush=True)
+        duty = state["duty"] if leg == "A" else 1 - state["duty"]
+        error = abs(delays["falling"] - delays["rising"]) / state["period_s"] * 100
+        verdict = "within" if within(error, bounds) else "outside"
+        print(f"bridge_duty: leg {leg} at duty {duty:g}, duty error {error:.4f}%, {verdict} {bounds_text(bounds)}%",
+              flush=True)
+        figures["duty_error_pct"].append(error)
+        figures["tpd_rise_ns"].append(delays["rising"] * 1e9)
+        figures["tpd_fall_ns"].append(delays["falling"] * 1e9)
+    index = worst(figures["duty_error_pct"], bounds)
+    print(f"bridge_duty: worst leg {list(LEGS)[index]}, {figures['duty_error_pct'][index]:.4f}%", flush=True)
+    return figures
+
+
+MEASURES = {"dead": measure_dead, "duty": measure_duty, "bridge_duty": measure_bridge_duty}
 
 
 def main(argv=None):

@@ -48,11 +48,26 @@ def netlist_lines(config, config_path, schematic):
     for cell, path in paths.items():
         if not path.is_file():
             raise DesignError(f"schematic netlist {path} of {cell} does not exist")
-    defined = set(_SUBCKT.findall(paths[CELL].read_text(errors="replace")))
+    text = paths[CELL].read_text(errors="replace")
+    defined = set(_SUBCKT.findall(text))
     if CELL not in defined:
         raise DesignError(f"{paths[CELL]}: no subcircuit {CELL}")
-    chosen = [paths[CELL]] + [path for cell, path in paths.items() if cell != CELL and cell not in defined]
+
+    # add only the library cells that half_bridge uses and lacks, because the whole block's netlist
+    # holds a second copy of it; kit devices come with the models
+    chosen = [paths[CELL]]
+    chosen += [path for cell, path in paths.items() if cell in instantiated(text) - defined]
     return [f'.include "{path.resolve()}"' for path in chosen], paths[CELL]
+
+
+def instantiated(text):
+    """Names of the subcircuits that the X lines of a netlist instantiate."""
+    names = set()
+    for line in text.splitlines():
+        words = [word for word in line.split() if "=" not in word]
+        if len(words) > 1 and words[0][0] in "xX":
+            names.add(words[-1])
+    return names
 
 
 def header_lines(config, config_path, corner_name, includes):

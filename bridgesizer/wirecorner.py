@@ -586,8 +586,14 @@ class Clock:
         print(f"{'total':12s} {wall:8.1f} {cpu:8.1f} ({cpu / 60:.2f} core-minutes)")
 
 
+def switches_deck(bench_deck, bench_name):
+    """The switches-only deck that benches.py writes next to the bench's own, such as ron_switches.sp."""
+    bench_deck = Path(bench_deck)
+    return bench_deck.with_name(f"{bench_name}_switches{bench_deck.suffix}")
+
+
 def run(config_path, corner_name, reference_corner, cell, run_dir, signoff_values=None, signoff_netlist=None,
-        unreduced=False):
+        unreduced=False, deck_path=None):
     clock = Clock()
     config = read_config(config_path)
     kit = get_kit(config.get("kit", ""))
@@ -606,7 +612,9 @@ def run(config_path, corner_name, reference_corner, cell, run_dir, signoff_value
     for row in (corner, reference):
         for key in ("process", "vdd", "temp"):
             need(row, key, config_path)
-    deck = Path(need(find(config, "bench", bench_name, config_path), "deck", config_path))
+    # The bench itself runs on the whole block, whose gate drive the wiring netlists lack
+    bench_deck = Path(need(find(config, "bench", bench_name, config_path), "deck", config_path))
+    deck = Path(deck_path) if deck_path else switches_deck(bench_deck, bench_name)
     options = config.get("spice", {}).get("options", "")
 
     # check the inputs
@@ -627,6 +635,7 @@ def run(config_path, corner_name, reference_corner, cell, run_dir, signoff_value
         signoff_ohms = signoff_value(values, spec["name"], reference_corner, gds)
         print(f"signoff's {spec['name']} at {reference_corner}: {signoff_ohms:.6g} ohm, worst path ({values})")
     body = deck_body(deck.read_text(), cells, deck)
+    print(f"wire corner deck: {deck}")
 
     # write the scaled technology
     factors = wiring.kit_factors(kit, reference["temp"], corner["temp"])
@@ -766,10 +775,12 @@ def main(argv=None):
                              f"(it writes {SIGNOFF_NETLIST.format(cell='CELL')})")
     parser.add_argument("--unreduced", action="store_true",
                         help="also simulate the whole scaled network and hold the reduced one to it")
+    parser.add_argument("--deck", help="deck on the pair of switch legs (default BENCH_switches.sp next to the "
+                                       "deck of the path-resistance row's bench)")
     args = parser.parse_args(argv)
     try:
         return run(args.config, args.corner, args.reference, args.cell, args.run_dir,
-                   args.signoff_values, args.signoff_netlist, args.unreduced)
+                   args.signoff_values, args.signoff_netlist, args.unreduced, args.deck)
     except BridgeError as error:
         print(f"FAIL: {error}", file=sys.stderr)
         return 2

@@ -674,9 +674,16 @@ def test_bridge_duty_just_past_its_tolerance(tmp_path, bridge, miss):
 @pytest.mark.parametrize("duty, bridge", [(None, (0.2, 0.23)), ((0.21,), None)])
 def test_bridge_duty_without_a_run_prints_as_missing(tmp_path, duty, bridge):
     report = block_report(tmp_path, duty=duty, bridge=bridge)
+    (report.parent / "spec" / compare.BRIDGE_DUTY_BENCH).mkdir(parents=True, exist_ok=True)
     row = compare.bridge_duty_row(report, compare.read_limits(LIMITS), CORNERS, "layout")[0]
     assert row.missing and not row.miss and row.mark == "MISSING"
     assert "missing" in compare.format_table([row])
+
+
+def test_bridge_duty_without_its_bench_is_left_out(tmp_path, capsys):
+    report = block_report(tmp_path, duty=(0.21,), bridge=None)
+    assert compare.bridge_duty_row(report, compare.read_limits(LIMITS), CORNERS, "layout") == []
+    assert "holds no bridge_duty runs" in capsys.readouterr().out
 
 
 def test_bridge_duty_needs_its_corner(tmp_path):

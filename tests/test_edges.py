@@ -359,3 +359,65 @@ def test_handover_order():
     wave = edges.Waveform(Path("synthetic"), time, {"v(xdut.gh)": gh, "v(xdut.gl)": gl})
     with pytest.raises(SimulationError, match="still on"):
         edges.handovers(wave, state)
+
+
+# the whole block's duty windows
+
+BRIDGE_HEADER = "time v(ina) v(outa) v(inb) v(outb)"
+
+
+def leg_edge(time, edge, delay_ns):
+    """IN and OUT of one leg whose output crosses half PVDD delay_ns after its input."""
+    level_in, out, _, _ = edge_columns(time, edge, LEAD_S + 0.5e-9, LEAD_S + delay_ns * 1e-9,
+                                       out_s=LEAD_S + delay_ns * 1e-9)
+    return [level_in, out]
+
+
+def bridge_duty_run(folder, legs, duty=0.1):
+    """Delays (rising, falling) in ns of leg A and leg B; leg B falls while leg A rises."""
+    time = numpy.arange(0, 100e-9 + STEP_S / 2, STEP_S)
+    write_state(folder, "bridge_duty", duty=duty)
+    (a_rise, a_fall), (b_rise, b_fall) = legs
+    write_wave(folder / "bridge_duty_rise.txt", time,
+               leg_edge(time, "rising", a_rise) + leg_edge(time, "falling", b_fall), BRIDGE_HEADER)
+    write_wave(folder / "bridge_duty_fall.txt", time,
+               leg_edge(time, "falling", a_fall) + leg_edge(time, "rising", b_rise), BRIDGE_HEADER)
+    return folder
+
+
+@pytest.mark.parametrize("legs, worst", [(((2.0, 6.0), (3.0, 2.0)), "A"), (((3.0, 2.0), (2.0, 6.0)), "B")])
+def test_bridge_duty_of_unequal_legs_in_either_order(tmp_path, limits, capsys, legs, worst):
+    print(f"edges: whole block with delays {legs}, leg {worst} the worse")
+    figures = edges.measure_bridge_duty(bridge_duty_run(tmp_path, legs), limits)
+    expected = [abs(fall - rise) / (PERIOD_S * 1e9) * 100 for rise, fall in legs]
+    assert figures["duty_error_pct"] == pytest.approx(expected, abs=1e-6)
+    assert figures["tpd_rise_ns"] == pytest.approx([rise for rise, _ in legs], abs=1e-6)
+    assert figures["tpd_fall_ns"] == pytest.approx([fall for _, fall in legs], abs=1e-6)
+    assert f"worst leg {worst}, 0.1000%" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("leg", [0, 1])
+@pytest.mark.parametrize("error_pct, passes", [(0.49, True), (0.51, False)])
+def test_bridge_duty_against_the_row(tmp_path, limits, leg, error_pct, passes):
+    spread_ns = error_pct / 100 * PERIOD_S * 1e9
+    legs = [(2.0, 2.0), (2.0, 2.0)]
+    legs[leg] = (2.0, 2.0 + spread_ns)
+    figures = edges.measure_bridge_duty(bridge_duty_run(tmp_path, legs), limits)
+    assert figures["duty_error_pct"][leg] == pytest.approx(error_pct, abs=1e-6)
+    assert edges.within(figures["duty_error_pct"][leg], limits["duty_error"]) is passes
+
+
+@pytest.mark.parametrize("damage", ["missing", "column", "garbled"])
+def test_bridge_duty_with_a_bad_window_fails(tmp_path, limits, capsys, damage):
+    bridge_duty_run(tmp_path, ((2.0, 3.0), (2.0, 3.0)))
+    path = tmp_path / "bridge_duty_fall.txt"
+    if damage == "missing":
+        path.unlink()
+    elif damage == "column":
+        path.write_text(path.read_text().replace("v(outb)", "v(other)", 1))
+    else:
+        lines = path.read_text().splitlines()
+        lines[40] = lines[40][:30]
+        path.write_text("\n".join(lines) + "\n")
+    assert edges.main(["bridge_duty", "--dir", str(tmp_path), "--limits", str(LIMITS)]) == 1
+    assert "FAIL" in capsys.readouterr().err

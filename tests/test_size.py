@@ -398,7 +398,7 @@ def test_predicted_conduction_against_the_schematic_ron(tmp_path, factors):
     # Run the ron bench on the schematic netlist at tt
     kit = get_kit("sky130")
     corner = {"name": "tt", "process": "tt", "vdd": 1.8, "temp": 27, "params": {"pvdd": 3.3}}
-    deck = REPO / "benches" / "sky130" / "ron.sp"
+    deck = REPO / "benches" / "sky130" / "ron_switches.sp"
     body = wirecorner.deck_body(deck.read_text(), ["switch_leg"], deck)
     text = wirecorner.corner_deck("* ron bench, schematic", kit, corner,
                                   REPO / "cells" / "sky130" / "switch_leg.spice", body, "klu")

@@ -148,11 +148,28 @@ def test_netlists(tmp_path, monkeypatch):
 
     (tmp_path / "cells").mkdir()
     (tmp_path / "cells" / "switch_leg.spice").write_text(".subckt switch_leg GH GL OUT PVDD VSS\n.ends\n")
-    (tmp_path / "cells" / "half_bridge.spice").write_text(".subckt half_bridge IN OUT VDD PVDD VSS\n.ends\n")
+    (tmp_path / "cells" / "half_bridge.spice").write_text(
+        ".subckt half_bridge IN IDLE OUT VDD PVDD VSS\nxsw GH GL OUT PVDD VSS switch_leg\n.ends\n")
     lines, path = windowcheck.netlist_lines(config, "config.toml", schematic=True)
     assert [line.split("/")[-1] for line in lines] == ['half_bridge.spice"', 'switch_leg.spice"']
+
+    # the whole block's netlist, which defines half_bridge again, stays out
+    config["library"]["cells"] = ["hbridge", "half_bridge", "switch_leg"]
+    (tmp_path / "cells" / "hbridge.spice").write_text(
+        ".subckt hbridge INA INB OUTA OUTB VDD PVDD VSS\nxa INA IDLE OUTA VDD PVDD VSS half_bridge\n.ends\n"
+        ".subckt half_bridge IN IDLE OUT VDD PVDD VSS\n.ends\n")
+    lines, _ = windowcheck.netlist_lines(config, "config.toml", schematic=True)
+    assert [line.split("/")[-1] for line in lines] == ['half_bridge.spice"', 'switch_leg.spice"']
+
+    # kit devices come with the models
     (tmp_path / "cells" / "half_bridge.spice").write_text(
-        ".subckt half_bridge IN OUT VDD PVDD VSS\n.ends\n.SUBCKT switch_leg GH GL OUT PVDD VSS\n.ends\n")
+        ".subckt half_bridge IN IDLE OUT VDD PVDD VSS\nxsw GH GL OUT PVDD VSS switch_leg\n"
+        "XMN1 OA INP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=7.2 nf=1\n.ends\n")
+    lines, _ = windowcheck.netlist_lines(config, "config.toml", schematic=True)
+    assert [line.split("/")[-1] for line in lines] == ['half_bridge.spice"', 'switch_leg.spice"']
+    (tmp_path / "cells" / "half_bridge.spice").write_text(
+        ".subckt half_bridge IN IDLE OUT VDD PVDD VSS\nxsw GH GL OUT PVDD VSS switch_leg\n.ends\n"
+        ".SUBCKT switch_leg GH GL OUT PVDD VSS\n.ends\n")
     lines, _ = windowcheck.netlist_lines(config, "config.toml", schematic=True)
     assert len(lines) == 1
 

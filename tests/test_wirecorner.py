@@ -335,6 +335,7 @@ def command_folder(tmp_path, monkeypatch):
     (tmp_path / "build/sky130/gds").mkdir(parents=True)
     (tmp_path / "build/sky130/gds/switch_leg.gds").write_bytes(b"")
     (tmp_path / "ron.sp").write_text("* ron\n.end\n")
+    (tmp_path / "ron_switches.sp").write_text("* ron_switches\n.end\n")
     (tmp_path / "hbridge.toml").write_text(CONFIG)
     monkeypatch.chdir(tmp_path)
 
@@ -362,3 +363,22 @@ def test_garbled_signoff_values_fail(tmp_path, monkeypatch, capsys):
     values.write_text((CASES / "wirecorner_values_garbled.csv").read_text())
     assert wirecorner.main(["--config", "hbridge.toml"]) == 2
     assert "line 2: cannot read" in capsys.readouterr().err
+
+
+def test_switches_deck_sits_next_to_the_bench_deck():
+    deck = wirecorner.switches_deck("build/sky130/benches/ron.sp", "ron")
+    assert deck == Path("build/sky130/benches/ron_switches.sp")
+
+
+def test_missing_switches_deck_fails(tmp_path, monkeypatch, capsys):
+    print("the wire corner refuses to run without the deck on the pair of switch legs")
+    command_folder(tmp_path, monkeypatch)
+    (tmp_path / "ron_switches.sp").unlink()
+    assert wirecorner.main(["--config", "hbridge.toml"]) == 2
+    assert "bench deck ron_switches.sp does not exist" in capsys.readouterr().err
+
+
+def test_deck_option_names_the_deck(tmp_path, monkeypatch, capsys):
+    command_folder(tmp_path, monkeypatch)
+    assert wirecorner.main(["--config", "hbridge.toml", "--deck", "other.sp"]) == 2
+    assert "bench deck other.sp does not exist" in capsys.readouterr().err
