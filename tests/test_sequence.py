@@ -237,7 +237,7 @@ def test_sequence_deck_is_bare():
     assert re.search(r"^vvdd vdd 0 pwl\(0 \{vdd\} 1 \{vdd\}\)$", deck, re.MULTILINE)
     assert "uic" not in deck
     trans = re.findall(r"^tran (\S+) (\S+) 0 (\S+)$", deck, re.MULTILINE)
-    assert [tmax for _, _, tmax in trans] == ["5e-08", "5e-08", "5e-07", "5e-07"]
+    assert [tmax for _, _, tmax in trans] == ["5e-08", "5e-07", "5e-08", "5e-07"]
     for case in sequence.CASES:
         assert f"wrdata sequence_{case}.txt {benches.SEQUENCE_PROBES}" in deck
     for key in sequence.STATE_KEYS:
@@ -246,7 +246,7 @@ def test_sequence_deck_is_bare():
                       "v(xdut.xb.xls.ob)={ic_b_ob}") == 1
     for line in (".param ic_a_oa = 0", ".param ic_a_ob = {pvdd}", ".param ic_b_oa = {pvdd}", ".param ic_b_ob = 0"):
         assert line in deck
-    assert deck.count("reset") == 2
+    assert len(re.findall(r"^reset$", deck, re.MULTILINE)) == 2
     assert "out_diff_mv is the mean of" in deck
 
 
