@@ -1,5 +1,10 @@
 """Shared SKY130 drawing"""
 
+import argparse
+import json
+import sys
+from pathlib import Path
+
 import klayout.db as db
 
 from bridgesizer.layout import ledger
@@ -187,3 +192,27 @@ def draw_ring(drawing: Drawing, cx0, cy0, cx1, cy1, half: dict, inset: int = RUL
         drawing.cuts(via, cx1 - 85, cy0 + inset, cx1 + 85, cy1 - inset)
     outer = max(half.values())
     return db.Box(cx0 - outer, cy0 - outer, cx1 + outer, cy1 + outer)
+
+
+def cell_main(cell: str, build, argv=None) -> int:
+    """Command line of a layout module: draw cell from a sizing file into a folder."""
+    from bridgesizer.errors import BridgeError, DesignError
+
+    parser = argparse.ArgumentParser(prog=f"python3 -m bridgesizer.layout.{cell}",
+                                     description=f"Draw the SKY130 {cell} layout from a sizing file.")
+    parser.add_argument("sizing", type=Path)
+    parser.add_argument("out_dir", type=Path)
+    parser.add_argument("--work", type=Path, help=f"folder for Magic's files (default OUT_DIR/{cell}_work)")
+    args = parser.parse_args(argv)
+    try:
+        try:
+            sizing = json.loads(args.sizing.read_text())
+        except OSError as error:
+            raise DesignError(f"{args.sizing}: cannot read the sizing ({error.strerror})") from None
+        except json.JSONDecodeError as error:
+            raise DesignError(f"{args.sizing}: not valid JSON ({error})") from None
+        build(sizing, args.out_dir, args.work or args.out_dir / f"{cell}_work", source=str(args.sizing))
+    except BridgeError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0

@@ -1,7 +1,5 @@
 """half_bridge layout, SKY130"""
 
-import argparse
-import json
 import os
 import sys
 import tempfile
@@ -12,7 +10,7 @@ import klayout.db as db
 
 from bridgesizer import gatedrive
 from bridgesizer.errors import BridgeError, DesignError
-from bridgesizer.layout import gate_drive, switch_leg
+from bridgesizer.layout import draw, gate_drive, switch_leg
 from bridgesizer.layout.draw import LABEL_LAYERS, LAYERS, N_RING, P_RING, PIN_LAYERS, RULES, VIAS, Drawing, draw_ring
 
 CELL = gatedrive.HALF_BRIDGE
@@ -506,25 +504,7 @@ def build_half_bridge(sizing: dict, out_dir: Path, work_dir: Path, source: str =
 
 
 def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(prog="python3 -m bridgesizer.layout.half_bridge",
-                                     description="Draw the SKY130 half_bridge layout from a sizing file.")
-    parser.add_argument("sizing", type=Path)
-    parser.add_argument("out_dir", type=Path)
-    parser.add_argument("--work", type=Path, help="folder for Magic's files (default OUT_DIR/half_bridge_work)")
-    args = parser.parse_args(argv)
-    try:
-        try:
-            sizing = json.loads(args.sizing.read_text())
-        except OSError as error:
-            raise DesignError(f"{args.sizing}: cannot read the sizing ({error.strerror})") from None
-        except json.JSONDecodeError as error:
-            raise DesignError(f"{args.sizing}: not valid JSON ({error})") from None
-        work = args.work or args.out_dir / f"{CELL}_work"
-        build_half_bridge(sizing, args.out_dir, work, source=str(args.sizing))
-    except BridgeError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return draw.cell_main(CELL, build_half_bridge, argv)
 
 
 if __name__ == "__main__":

@@ -1,7 +1,5 @@
 """hbridge layout, SKY130"""
 
-import argparse
-import json
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -10,7 +8,7 @@ import klayout.db as db
 
 from bridgesizer import gatedrive
 from bridgesizer.errors import BridgeError, DesignError
-from bridgesizer.layout import half_bridge
+from bridgesizer.layout import draw, half_bridge
 from bridgesizer.layout.draw import LAYERS, RULES, Drawing
 
 CELL = gatedrive.HBRIDGE
@@ -329,25 +327,7 @@ def build_hbridge(sizing: dict, out_dir: Path, work_dir: Path, source: str = "si
 
 
 def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(prog="python3 -m bridgesizer.layout.hbridge",
-                                     description="Draw the SKY130 hbridge layout from a sizing file.")
-    parser.add_argument("sizing", type=Path)
-    parser.add_argument("out_dir", type=Path)
-    parser.add_argument("--work", type=Path, help="folder for Magic's files (default OUT_DIR/hbridge_work)")
-    args = parser.parse_args(argv)
-    try:
-        try:
-            sizing = json.loads(args.sizing.read_text())
-        except OSError as error:
-            raise DesignError(f"{args.sizing}: cannot read the sizing ({error.strerror})") from None
-        except json.JSONDecodeError as error:
-            raise DesignError(f"{args.sizing}: not valid JSON ({error})") from None
-        work = args.work or args.out_dir / f"{CELL}_work"
-        build_hbridge(sizing, args.out_dir, work, source=str(args.sizing))
-    except BridgeError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return draw.cell_main(CELL, build_hbridge, argv)
 
 
 if __name__ == "__main__":

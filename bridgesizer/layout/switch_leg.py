@@ -1,7 +1,5 @@
 """switch_leg layout, SKY130"""
 
-import argparse
-import json
 import math
 import os
 import subprocess
@@ -15,7 +13,7 @@ import klayout.db as db
 from bridgesizer.errors import BridgeError, DesignError, KitError
 from bridgesizer.files import write_json
 from bridgesizer.kits import get_kit, require_tool
-from bridgesizer.layout import ledger
+from bridgesizer.layout import draw, ledger
 from bridgesizer.layout.draw import LAYERS, Drawing, shape_boxes, snap
 
 CELL = "switch_leg"
@@ -533,25 +531,7 @@ def build_switch_leg(sizing: dict, out_dir: Path, work_dir: Path, rules: Rules |
 
 
 def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(prog="python3 -m bridgesizer.layout.switch_leg",
-                                     description="Draw the SKY130 switch_leg layout from a sizing file.")
-    parser.add_argument("sizing", type=Path)
-    parser.add_argument("out_dir", type=Path)
-    parser.add_argument("--work", type=Path, help="folder for Magic's files (default OUT_DIR/switch_leg_work)")
-    args = parser.parse_args(argv)
-    try:
-        try:
-            sizing = json.loads(args.sizing.read_text())
-        except OSError as error:
-            raise DesignError(f"{args.sizing}: cannot read the sizing ({error.strerror})") from None
-        except json.JSONDecodeError as error:
-            raise DesignError(f"{args.sizing}: not valid JSON ({error})") from None
-        work = args.work or args.out_dir / f"{CELL}_work"
-        build_switch_leg(sizing, args.out_dir, work, source=str(args.sizing))
-    except BridgeError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return draw.cell_main(CELL, build_switch_leg, argv)
 
 
 if __name__ == "__main__":
