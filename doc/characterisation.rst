@@ -1,9 +1,10 @@
-Characterisation of the SKY130 leg
-==================================
+Characterisation of the SKY130 stage
+====================================
 
-This report gives the measured figures of the cells ``switch_leg`` and
-``half_bridge`` on SKY130, each with the run that made it. The gate-drive
-figures are in their own section, with their run. Unless a row says otherwise, the sign-off,
+This report gives the measured figures of the cells ``switch_leg``,
+``half_bridge`` and ``rail_monitor`` and of the whole block ``hbridge`` on
+SKY130, each with the run that made it. The gate-drive and whole-block figures
+are in their own sections, with their runs. Unless a row says otherwise, the sign-off,
 comparison and wire-corner figures come from one run on the tree of commit
 ad34ad2, eight cores::
 
@@ -234,6 +235,99 @@ decks of the sizing gave dead times within 15% of the prediction.
 The layout of ``half_bridge`` measures 374 by 217 um (81,119 um2 in
 signoff's LVS figure), of which ``switch_leg`` is 35,412 um2.
 
+Whole block
+-----------
+
+The figures below come from the sign-off run of a CI run from a clean clone of
+commit 0b0bf3c on six cores (``CI=true HOME=$(mktemp -d) taskset -c 2-7 bash
+.ci/run``). That run passed its tests, builds and ring checks, and its DRC,
+LVS and extraction of all five cells, and finished the ron, dead, duty and
+monitor runs. It was stopped while its sequence runs hung, because the deck's
+``reset`` dropped the solver options that the extracted block needs (see
+below), so it gave no verdict. The dead-time and duty figures of one leg agree
+with the gate-drive section within 0.04 ns and 0.01 percentage points (ss_hot
+8.50 and 8.11 ns; duty error at most 0.235% at 10% at ss_hot; 8 samples 5.71 to
+6.14 ns).
+
+Path resistance with the drivers on
+   The ron bench drives INA and INB of the extracted ``hbridge``, so the gates
+   are driven by the block's own tapers.
+
+   =========  ===========  ===========  ==========
+   corner     path (ohm)   high side    low side
+   =========  ===========  ===========  ==========
+   tt         1.0478       0.6418       0.4060
+   ss_hot     1.3133       0.7961       0.5173
+   ff_cold    0.8758       0.5324       0.3434
+   =========  ===========  ===========  ==========
+
+   Both paths agree within 10 uohm. Against the two ``switch_leg`` cells with
+   ideal gate drive (1.2232 ohm at ss_hot) the block adds about 0.09 ohm, the
+   wiring of ``half_bridge`` and of the top cell between the switches and the
+   pins. The wire corner scales only the switch legs' wiring, so that share is
+   unscaled (pending row sky130:tool:wire_corner).
+
+Rail monitor
+   The monitor bench on the extracted ``level_shifter`` and ``rail_monitor``
+   (rows monitor_above_shifter and monitor_below_rail, at least 0 mV):
+
+   =========  ======  ========  ========  ========  ===========  ===========
+   corner     temp    trip (V)  release   shifter   above the    below
+                                (V)       lowest    shifter      1.47 V
+                                          (V)       (mV)         (mV)
+   =========  ======  ========  ========  ========  ===========  ===========
+   tt         -40 C   1.1925    1.2675    1.0050    187.5        202.5
+   tt         125 C   1.1025    1.2075    0.7650    337.5        262.5
+   ss_hot     -40 C   1.2184    1.2885    1.0654    153.0        181.5
+   ss_hot     125 C   1.1164    1.2248    0.8231    293.3        245.3
+   ff_cold    -40 C   1.1692    1.2555    0.9536    215.6        214.5
+   ff_cold    125 C   1.0830    1.1865    0.7035    379.5        283.5
+   =========  ======  ========  ========  ========  ===========  ===========
+
+   The least margins are 153 mV above the shifter and 181.5 mV below the
+   window's top, both at ss and -40 C. The eight mismatch samples at tt give
+   232.5 to 240 mV and 225 to 232.5 mV, a spread of one step of the bench's
+   staircase (7.5 mV). The hysteresis (release less trip) is 70 to 108 mV. The
+   sizing predicted the trips 11 to 31 mV low, the shifter's rail 3 to 48 mV
+   high and the releases 50 to 84 mV high, so ``bridgesizer compare`` marks
+   most release rows MISS against its 50 mV tolerance. The static current is only
+   predicted (0.015 to 0.074 uA over the process and temperature ends); the
+   idle bench that measures it is not built yet.
+
+Sequence
+   The sequence decks of the same run, with the solver options set again
+   after each ``reset``, were run by hand with ngspice on that run's extracted
+   block (``ngspice -b run.sp`` in a copy of each run folder, then ``python3
+   -m bridgesizer.sequence --dir FOLDER --limits
+   signoff/hbridge_sky130.limits.toml``). Row logic_rail_absent is at most
+   50 mV.
+
+   =========  =========  =========  =========  =========
+   corner     (a) 2 us   (b) 100 us (c) 100 ns (d) PVDD
+              ramp (mV)  ramp (mV)  collapse   first (mV)
+                                    (mV)
+   =========  =========  =========  =========  =========
+   tt         3.84       0.001      6.81       0.31
+   ss_hot     3.99       0.001      8.75       0.41
+   ff_cold    3.81       0.001      5.73       0.03
+   =========  =========  =========  =========  =========
+
+   The worst case is the collapse at ss_hot, 8.75 mV: the mean of V(OUTA) -
+   V(OUTB) two carrier periods after the rail is gone, which is the filter
+   current still decaying through the low sides. The peak PVDD current after
+   the collapse is 25 to 27 mA, which gives no sign of shoot-through, but it
+   moved by 25 to 60% with TMAX in the bench's trials and is only an
+   indicator. Each run took
+   about 10.7 minutes on one core, of which the two re-readings of the netlist
+   by ``reset`` cost about 3.
+
+Area
+   signoff's LVS figure ``hbridge.area_um2`` is 172,060 um2 (0.172 mm2), under
+   the 0.2 mm2 of the stretch row and more than twice the 0.08 mm2 design
+   target. Two ``half_bridge`` cells take 162,888 um2 (81,444 um2 each), the
+   monitor 1,596 um2, and the channel and pin rows the rest. The block is
+   11.6 um taller than a leg because of them.
+
 Run time
 --------
 
@@ -271,6 +365,16 @@ Run time
    * - one carrier period of the extracted legs at tt (``make benchmark
        KIT=sky130``, commit 72b8b41)
      - 1.48 core-minutes of ngspice (aim 1.5)
+   * - signoff run of the five cells of the whole block, six cores, in the
+       clean-clone CI run of commit 0b0bf3c (DRC 559 s, LVS 182 s and
+       extraction 591 s in parallel; the run was stopped in its sequence runs)
+     - layout checks about 10 min wall
+   * - the same layout checks on two cores, in the clean-clone CI run of
+       commit 0b0bf3c under ``taskset -c 0,1`` (DRC 637 s, LVS 638 s,
+       extraction 950 s)
+     - about 16 min wall
+   * - one sequence run on the extracted block, by hand as above
+     - about 10.7 core-minutes (planned 4 for idle and sequence together)
 
 The benchmark drives two ``switch_leg`` cells at 250 kHz into the Butterworth
 filter and 32 ohm from the filter's periodic state, at the duty for 100 mW. It

@@ -61,7 +61,13 @@ First review
        high and 3.3 V across the earpiece.
      - high
      - A rail monitor forces both legs to idle while the logic rail is absent.
-     - Not built yet (rail monitor, sequence bench).
+     - The sequence bench on the extracted ``hbridge`` at every corner (row
+       logic_rail_absent, at most 50 mV): a 2 us ramp up and down while
+       switching, a 100 us ramp with static inputs and leg A's latch started
+       wrong, a collapse within 100 ns while leg A is high, and PVDD first.
+       The worst case was the collapse at ss_hot, 8.75 mV, and every case at
+       every corner stayed under 9 mV (see the characterisation report, Whole
+       block).
    * - R6
      - The switch node swings a diode drop past the rails during the dead
        time, and the body diodes inject charge near the latch.
@@ -138,8 +144,10 @@ close.
      - high
      - The trip point lies above the shifter's lowest working rail and below
        the lowest logic rail less its ripple, over corners and mismatch.
-     - Not built yet: slow rail ramps up and down in the sequence bench
-       (pending row logic_rail_absent).
+     - The project's rows monitor_above_shifter and monitor_below_rail, with
+       their mismatch rows, on the extracted ``level_shifter`` and
+       ``rail_monitor`` at every corner and at -40 C and 125 C: the least margins were 153 mV above the shifter and 181.5 mV below 1.47 V, both at ss and -40 C, and 225 to 240 mV over 8 samples at tt (sign-off runs of commit 0b0bf3c, see the characterisation report, Whole block). The
+       sequence bench's 2 us ramp and 100 ns collapse (row R5).
    * - S3
      - The half-circuit load returned to ground makes the leg source current at
        every duty, so dead time shortens every pulse and the duty error reads
@@ -149,8 +157,12 @@ close.
        computed for that load, and one duty point checked against the bridge.
      - The duty bench on the extracted ``half_bridge`` with RH and CH
        returned to PVDD/2, at duties 0.1, 0.5 and 0.9 (row duty_error). The
-       check of one duty point against the whole bridge comes with the whole
-       block.
+       whole block's duty deck at 10% (benches/sky130/bridge_duty.sp) is
+       written but is not in the sign-off, because it does not finish: on the
+       schematic ngspice stops with timestep too small at the first edge of
+       leg B, as the one-leg deck does at 90% duty, and on the extracted block
+       no window finished within about 18 minutes. The check of one duty point
+       against the whole bridge is therefore not made.
 
 Review of the new rules
 -----------------------
@@ -210,16 +222,21 @@ Blocks not built yet. All of them concern blocks that are not built yet.
      - high
      - The shifter is sized to flip at the monitor's lowest trip point less
        100 mV, at ss and both temperature ends, including ss at -40 C.
-     - Not built yet: a gate-drive ramp bench printing the shifter's last
-       working rail and the trip rail per corner, temperature and sample.
+     - The shifter keeps its own rule (four times the latch current at
+       1.52 V), and the window's lower edge is its lowest working rail, which
+       the monitor bench measures on the extracted cells at every corner, both
+       temperature ends and 8 samples (rows monitor_above_shifter and
+       monitor_above_shifter_mismatch). At ss and -40 C the shifter's lowest working rail was 1.065 V and the trip 1.218 V.
    * - V5
      - The window's upper bound moved with an unbounded ripple (the ripple row
        has only a minimum), and it bounded the trip point but not the release.
      - medium
      - The bound uses the largest ripple that the jitter bench prints at
        ss_hot, and binds both trip and release.
-     - Not built yet: a jitter run on the whole block at ss_hot showing no
-       monitor trip.
+     - The bound uses the design's ripple allowance (monitor_ripple_v,
+       0.15 V, so 1.47 V) and binds both points (row monitor_below_rail). The
+       jitter bench, which prints the ripple, is not built yet, so the
+       allowance is not yet held against it.
    * - V6
      - At the 100 mW duty, normal switching already puts 1.79 V DC across the
        load, so a frozen latch can't be told from normal operation by the
@@ -229,8 +246,11 @@ Blocks not built yet. All of them concern blocks that are not built yet.
      - The window is checked on the gate-drive cells alone. One whole-block
        ramp at 50% duty, where normal switching gives 0 V across the load, runs
        outside CI.
-     - Not built yet: the gate-drive ramp bench; the 50% whole-block ramp at
-       ss_hot, outside CI.
+     - The monitor bench on the extracted ``level_shifter`` and
+       ``rail_monitor`` (about 20 s a run). The sequence bench takes its
+       switching cases from the bridge outputs after the rail is gone, so a
+       frozen latch shows about 3.2 V there. The 50% whole-block ramp outside
+       CI is not built.
    * - V7
      - A monitor acting on the NAND and NOR directly while a high side is on
        moves both gates together, about 3 A of shoot-through, which the
@@ -238,8 +258,10 @@ Blocks not built yet. All of them concern blocks that are not built yet.
      - low
      - The force enters ahead of the non-overlap generator, on the shifted
        input.
-     - Not built yet: the sequence bench prints the trip edge's dead time and
-       the peak PVDD current.
+     - The level shifter's output stage is the NOR of OA and IDLE, ahead of
+       the non-overlap generator. The sequence bench prints the peak PVDD
+       current after the collapse (peak_pvdd_ma, not judged); the trip edge's
+       dead time is not printed.
    * - V8
      - With the load returned to PVDD/2, the dead time adds in full to the
        duty error at 10% duty, and no step budgeted the drivers' rise and fall
@@ -254,7 +276,7 @@ Blocks not built yet. All of them concern blocks that are not built yet.
        wrong return differs by only d/T.
      - low
      - The check runs at 10% duty, within 0.05 percentage points.
-     - Not built yet: one whole-block duty run at 10% at ss_hot.
+     - Not made: the whole-block duty deck does not finish (row S3).
 
 The same pass found that each of the three cases of the second review
 holds for the plan as it stood.
@@ -403,8 +425,8 @@ review pass that had no part in the changes worked these cases by hand.
      - The sequence bench adds a 100 us ramp with static inputs and each latch
        started wrong, and a rail collapse within 100 ns; the monitor's window
        is a DC row at every corner and crossing.
-     - Not built yet: the sequence bench's four cases and the threshold row
-       (pending row logic_rail_absent).
+     - The sequence bench's four cases (row R5) and the monitor's window rows
+       (row S2).
 
 Review of the rail monitor and the whole block
 ----------------------------------------------
@@ -436,8 +458,20 @@ belong to that description rather than to the cell.
        a perfect trip from the 100 mW level the load itself still rings to
        -77 mV at 28 us.
      - high
-     - SEQUENCE_FIX
-     - SEQUENCE_RUN
+     - In (a) and (b) leg A's latch starts in the state of a high input and
+       leg B's in that of a low one, so a latch that stays frozen puts about
+       3.2 V across the load. The deck records both latch nodes at the first
+       point of (b), and the post script fails the run unless they started as
+       intended. The switching cases take the mean of V(OUTA) - V(OUTB) over
+       one carrier period two periods after the rail is gone, so the figure is
+       the DC that the bridge drives rather than the filter's ringing.
+     - The sequence bench at every corner (row logic_rail_absent, at most 8.75 mV) and
+       tests/test_sequence.py (latch start states just past PVDD/2 each way).
+       With the monitor's output tied low in a schematic trial, (a) and (c)
+       read 3227 and 3229 mV. Starting the latches apart also showed that (d)
+       read 98 mV at ss_hot on the schematic while its latch nodes were held
+       at 0 and 3.3 V with PVDD at 0 V, a state that no power-up from 0 V
+       reaches, so (d) now starts with every latch node at 0 V.
    * - M2
      - With every device at one L the trip (1.206 to 1.301 V) and release
        (1.304 to 1.369 V) do not move with L, and the hysteresis is 68 to
@@ -448,7 +482,7 @@ belong to that description rather than to the cell.
        The window is signed off from the slow-ramp bench on the extracted
        cells, and the sizing's prediction is only held against it in the
        predicted-versus-simulated table.
-     - MONITOR_RUN
+     - The monitor bench on the extracted cells: the least margins were 153 mV above the shifter and 181.5 mV below 1.47 V, both at ss and -40 C, and 225 to 240 mV over 8 samples at tt (sign-off runs of commit 0b0bf3c, see the characterisation report, Whole block).
    * - M3
      - With 68 mV of hysteresis and 100 to 150 mV of ripple, IDLE chatters
        while the rail crosses the window (30 to 500 edges per pass, runt
@@ -457,9 +491,11 @@ belong to that description rather than to the cell.
      - Not mended. Both points lie below the lowest corner rail less the ripple
        allowance, so a rail inside its specified range never reaches them, and
        the shifter works throughout the window, so a runt only holds both legs
-       idle for its length and passes through the interlock. The cell's
-       hysteresis is larger than the reviewed description's (see M2).
-     - MONITOR_RUN (hysteresis of the cell at every corner)
+       idle for its length and passes through the interlock. The cell's own
+       hysteresis is 70 to 108 mV over the corners, close to the 68 to 98 mV
+       that the review pass found for the plan's description.
+     - The monitor bench: release less trip 70 to 108 mV at every corner
+       (sign-off runs of commit 0b0bf3c).
    * - M4
      - On a slow ramp XB takes 2.5 to 4.8 us and IDLE 174 to 277 ns to swing,
        so the NOR sees IDLE between the rails for hundreds of nanoseconds
@@ -489,15 +525,18 @@ belong to that description rather than to the cell.
        to 70 ns while PVDD is above 1.5 V.
      - low
      - Not mended: the specification gives no PVDD slew. The sequence bench's
-       PVDD-first case ramps PVDD SLEW_TEXT.
+       PVDD-first case ramps PVDD from 0 to 3.3 V in 10 us with every latch
+       node at 0 V, and faster ramps are not run.
      - The sequence bench's PVDD-first case.
    * - M8
      - A 1 mV DC sweep of the monitor jumps between branches and reports an
        inverted hysteresis, and trapezoidal integration rings into false edges.
      - low
      - The window bench is a transient ramp and its post script counts the
-       edges; TRAP_TEXT
-     - MONITOR_RUN
+       edges and fails a run in which IDLE chatters. Doubling the steps or
+       holding each for 80 us left the trip and release unchanged at ss
+       -40 C, and a continuous slow ramp agreed within 0.2 mV.
+     - The monitor bench on the extracted cells: the least margins were 153 mV above the shifter and 181.5 mV below 1.47 V, both at ss and -40 C, and 225 to 240 mV over 8 samples at tt (sign-off runs of commit 0b0bf3c, see the characterisation report, Whole block).
 
 The same pass found these to hold: the window at PVDD 3.3 V over tt, ss and ff
 at -40, 27 and 125 C for its description (231 mV above the shifter's 1.07 V and

@@ -248,12 +248,21 @@ Benches of the whole block
    switching cases normal operation already puts about 1.79 V across the load,
    so the figure is the DC of the bridge outputs after the rail is gone, and in
    the two static cases it is the largest voltage across the load over the
-   case. One duty window at 10% at ss_hot on the whole block is held against the
-   ``half_bridge`` run at the same duty and corner within 0.05 percentage points
-   (``bridgesizer compare``).
+   case. In the two ramps leg A's level-shifter latch starts in the state of
+   a high input and leg B's in that of a low one, so that a latch that stays
+   frozen shows across the load, and the post script fails a run whose latches
+   did not start so. The PVDD-first case starts with every latch node at 0 V.
 
 Not built yet
 -------------
+
+One duty window at 10% at ss_hot on the whole block is to be held against the
+``half_bridge`` run at the same duty and corner within 0.05 percentage points
+(``bridgesizer compare`` holds the row once the runs exist). Its deck,
+benches/sky130/bridge_duty.sp, is written by ``bridgesizer build`` but is not in
+the sign-off, because it does not finish: on the schematic ngspice stops with
+timestep too small at the first edge of leg B, and on the extracted block no
+window finished within about 18 minutes.
 
 One whole-block ramp of the logic rail at 50% duty, where normal switching
 leaves 0 V across the load, is planned at ss_hot outside CI and is not built.
