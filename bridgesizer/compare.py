@@ -349,8 +349,9 @@ def read_report(path):
     return report
 
 
-def _judged(report_path, report, row, corner, duty=None):
-    """The value signoff judged for a row at a corner (and duty), from spec/values.csv."""
+def _judged(report_path, report, row, corner, duty=None, largest=True):
+    """The worst value signoff judged for a row at a corner (and duty), from spec/values.csv, where a
+    run that prints a figure several times gives a line for each."""
     for item in report["checks"]["spec"]["items"]:
         if item.get("name") == row and item.get("status") == "error":
             raise ReportError(f"report {report_path}: spec row {row} has no value: {item.get('text', '')}")
@@ -360,13 +361,16 @@ def _judged(report_path, report, row, corner, duty=None):
     except FileNotFoundError:
         raise ReportError(f"report {report_path}: {table} does not exist") from None
     where = f"corner {corner}" if duty is None else f"{corner} duty={duty}"
+    found = []
     for line in lines:
         if line.get("row") == row and line.get("where") == (corner if duty is None else where):
             try:
-                return float(line["value"]), line.get("netlist", "")
+                found.append((float(line["value"]), line.get("netlist", "")))
             except (TypeError, ValueError):
                 raise ReportError(f"{table}: row {row} at {corner} is not a number: {line['value']!r}") from None
-    raise ReportError(f"{table}: no value of spec row {row} at {where}")
+    if not found:
+        raise ReportError(f"{table}: no value of spec row {row} at {where}")
+    return worst([value for value, _ in found], largest), found[0][1]
 
 
 def worst(values, largest=True):
@@ -635,7 +639,7 @@ def compare(design_path, report_path=None, sizing_path=None, wiring_path=None, g
 
             # hold the run log to the value signoff judged
             if limit:
-                judged, netlist = _judged(report_path, report, limit["row"], corner, duty)
+                judged, netlist = _judged(report_path, report, limit["row"], corner, duty, largest)
                 if not math.isclose(judged, value, rel_tol=1e-4, abs_tol=1e-9):
                     raise ReportError(
                         f"report {report_path}: spec row {limit['row']} at {corner} is {judged:g}, "

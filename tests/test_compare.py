@@ -504,10 +504,12 @@ def block_report(folder, monitor=None, sequence=None, values=None, duty=(0.21,),
         write_run(folder, "duty", "ss_hot_duty_0.1", [f"duty_error_pct = {value}" for value in duty])
     if bridge is not None:
         write_run(folder, "bridge_duty", "ss_hot_duty_0.1", [f"duty_error_pct = {value}" for value in bridge])
+    # signoff writes a line for every value that a run prints, in the order printed
     if values is None:
-        values = {corner: max(figures) for corner, figures in sequence.items() if figures}
+        values = {corner: list(figures) for corner, figures in sequence.items() if figures}
     lines = ["row,where,value,unit,netlist"] + [f"logic_rail_absent,{corner},{value:g},mV,layout"
-                                                for corner, value in values.items()]
+                                                for corner, judged in values.items()
+                                                for value in (judged if isinstance(judged, list) else [judged])]
     (folder / "spec").mkdir(exist_ok=True)
     (folder / "spec" / "values.csv").write_text("\n".join(lines) + "\n")
     return folder / "report.json"
@@ -783,7 +785,7 @@ def block_project(tmp_path, skip=()):
                 write_run(folder, "monitor", f"{corner}_temp_{temp}", [],
                           [f"{name} = {value}" for name, value in SIMULATED_MONITOR.items()])
         write_run(folder, "sequence", corner, [], [f"out_diff_mv = {value}" for value in SEQUENCE])
-        values.append(f"logic_rail_absent,{corner},{max(SEQUENCE):g},mV,layout")
+        values += [f"logic_rail_absent,{corner},{value:g},mV,layout" for value in SEQUENCE]
     write_run(folder, "bridge_duty", "ss_hot_duty_0.1", ["duty_error_pct = 0.22", "duty_error_pct = 0.2"])
     (folder / "spec" / "values.csv").write_text("\n".join(values) + "\n")
     report = json.loads((folder / "report.json").read_text())
@@ -823,3 +825,17 @@ def test_verb_with_a_monitor_run_missing_fails(tmp_path, monkeypatch, capsys):
     csv = (tmp_path / "build" / "sky130" / "compare" / "predicted_vs_simulated.csv").read_text()
     assert csv.count("MISSING") == 3
     assert "ss_hot temp=125,rail_monitor.trip_v,monitor sizing,monitor.monitor_trip_v,1.2,missing," in csv
+
+
+@pytest.mark.parametrize("printed", [[3.8, 0.001, 6.8, 1.1], [6.8, 0.001, 3.8, 1.1]])
+def test_judged_value_is_the_worst_of_every_line(tmp_path, printed):
+    print(f"compare: values.csv holds {printed} for one corner")
+    sequence = {corner: printed for corner, _ in CORNERS}
+    report = block_report(tmp_path, sequence=sequence)
+    judged, netlist = compare._judged(report, json.loads(report.read_text()), "logic_rail_absent", "tt")
+    assert (judged, netlist) == (6.8, "layout")
+    least, _ = compare._judged(report, json.loads(report.read_text()), "logic_rail_absent", "tt", largest=False)
+    assert least == 0.001
+    rows = compare.sequence_rows(report, json.loads(report.read_text()), LIMITS, compare.read_limits(LIMITS),
+                                 CORNERS, "layout")
+    assert [row.simulated for row in rows if row.corner == "tt"] == printed
