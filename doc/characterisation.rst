@@ -144,14 +144,17 @@ port networks of the reduced and the whole netlists agree within 6.1e-12
 relative, and the scaled network of every port lies between the smallest and
 largest k.
 
-=========================================  ==========
-figure                                     value
-=========================================  ==========
-path at ss_hot, wiring times k             1.360 ohm
-limit                                      1.5 ohm
-margin                                     0.140 ohm
-own extraction against signoff's, tt       0.962 against 0.958 ohm (+0.42%)
-=========================================  ==========
+===================================================================  ==========
+figure                                                               value
+===================================================================  ==========
+two switch legs at ss_hot, ideal gate drive, wiring times k          1.360 ohm
+limit                                                                1.5 ohm
+own extraction against signoff's, tt                                 0.962 against 0.958 ohm (+0.42%)
+===================================================================  ==========
+
+The wiring of ``half_bridge`` and ``hbridge`` (about 0.09 ohm of the block's
+path at typical sheet values) is not scaled, so the path row's margin at its
+wiring corner has not been measured (pending row sky130:tool:wire_corner).
 
 signoff's tt figure is read from spec/values.csv of the last ``signoff run``,
 so the wire corner runs after it. Simulating signoff's netlist with the same

@@ -352,6 +352,13 @@ layout draw was made of the built cell. Each finding below was repaired.
        legal ends, a corner gap, the ring around the wrong array, a missing
        tap layer, a garbled GDS and a contact gap just past the limit fail);
        ``make check-rings KIT=sky130`` in CI; the fault collector_ring_open.
+   * - F5
+     - The wire-corner table gave 0.140 ohm as the path row's margin, but it
+       covers only the two switch legs.
+     - low
+     - The table's first row names the switch legs, and its margin row is
+       gone.
+     - None: pending row sky130:tool:wire_corner.
 
 Review of the changes after the first landing
 ---------------------------------------------
